@@ -1,0 +1,127 @@
+sitclk calibration: pump mismatch before and after the trim search at a held control voltage
+.include ../ip/cp_core.sp
+.include ../ip/comparator.sp
+.param vcal=0.85
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+ibias vdd_bias ibias 10u
+
+* CONTROL VOLTAGE
+* The instrument that holds vctrl and reads the pump current. Before and after
+* the search it steps through 0.6 to 1.1 V, 200 ns a step: up alone for the
+* first 100 ns, down alone for the second.
+vhold vctrl 0 pwl(0 {vcal} 300n {vcal}
++ 301n 0.6 499n 0.6 501n 0.7 699n 0.7 701n 0.8 899n 0.8 901n 0.9 1099n 0.9 1101n 1.0 1299n 1.0 1301n 1.1 1499n 1.1 1501n {vcal}
++ 5100n {vcal}
++ 5101n 0.6 5299n 0.6 5301n 0.7 5499n 0.7 5501n 0.8 5699n 0.8 5701n 0.9 5899n 0.9 5901n 1.0 6099n 1.0 6101n 1.1 6299n 1.1 6301n {vcal})
+
+* REFERENCE AND RESET
+vref ref_src 0 pulse(0 {vdd} 20n 0.3n 0.3n 41.367n 83.3333n)
+rref ref_src ref 200
+vrstn rstn_src 0 pwl(0 0 100n 0 100.3n {vdd})
+rrstn rstn_src rstn 1k
+xref_buf ref 0 0 vdd vdd ref_i sky130_fd_sc_hd__buf_2
+xrstn_buf rstn 0 0 vdd vdd rstn_i sky130_fd_sc_hd__buf_2
+
+* PUMP PULSES FROM THE BENCH
+vup up_src 0 pulse(0 {vdd} 300n 0.2n 0.2n 99.8n 200n 6)
+vdn dn_src 0 pulse(0 {vdd} 400n 0.2n 0.2n 99.8n 200n 6)
+vup2 up_src2 0 pulse(0 {vdd} 5100n 0.2n 0.2n 99.8n 200n 6)
+vdn2 dn_src2 0 pulse(0 {vdd} 5200n 0.2n 0.2n 99.8n 200n 6)
+xup_or up_src up_src2 0 0 vdd vdd up sky130_fd_sc_hd__or2_1
+xdn_or dn_src dn_src2 0 0 vdd vdd dn sky130_fd_sc_hd__or2_1
+
+* DEVICES UNDER TEST
+xcp vdd 0 ibias up dn hold pre cal half t4 t3 t2 t1 t0 vctrl vcap dum dum cp_core
+xcmp vdd 0 cmp_clk vcap dum cmp_out comparator
+xcmp_buf cmp_out 0 0 vdd vdd cmp_i sky130_fd_sc_hd__buf_1
+
+* CALIBRATION LOGIC
+* cal_ctrl as built for this bench: a lock wait of 24 cycles and a settle of
+* 4, because vctrl is held here and no loop needs to settle.
+abridge_in [ref_i rstn_i cmp_i] [d_ref d_rstn d_cmp] logic_in
+acal [d_ref d_rstn d_cmp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_pre d_cal d_half d_cmp_clk d_ready d_rail] cal_ctrl_short
+abridge_out [d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_pre d_cal d_half d_cmp_clk d_ready d_rail]
++ [l_t4 l_t3 l_t2 l_t1 l_t0 l_hold l_pre l_cal l_half l_cmp_clk l_ready l_rail] logic_out
+.model logic_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.model cal_ctrl_short d_cosim simulation="$ROOT/build/cosim/cal_ctrl_short.so"
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+xb_t4 l_t4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+xb_t3 l_t3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
+xb_t2 l_t2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
+xb_t1 l_t1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
+xb_t0 l_t0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
+xb_hold l_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
+xb_pre l_pre 0 0 vdd vdd pre sky130_fd_sc_hd__buf_1
+xb_cal l_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
+xb_half l_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
+xb_cmp_clk l_cmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
+xb_ready l_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_1
+cw_ready ready 0 5f
+
+.save i(vhold) v(vcap) v(dum) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
+.tran 50p 6.35u 0 200p
+.control
+run
+
+* PUMP CURRENTS
+* Read over the last 40 ns of each 100 ns half step
+let up_before = vector(6)
+let dn_before = vector(6)
+let up_after = vector(6)
+let dn_after = vector(6)
+let k = 0
+while k < 6
+  let t_up = 0.36e-6 + 0.2e-6*k
+  let t_up_end = t_up + 40e-9
+  let t_dn = t_up + 0.1e-6
+  let t_dn_end = t_dn + 40e-9
+  meas tran reading avg i(vhold) from=$&t_up to=$&t_up_end
+  let up_before[k] = abs(reading)
+  meas tran reading avg i(vhold) from=$&t_dn to=$&t_dn_end
+  let dn_before[k] = abs(reading)
+  let t_up = t_up + 4.8e-6
+  let t_up_end = t_up_end + 4.8e-6
+  let t_dn = t_dn + 4.8e-6
+  let t_dn_end = t_dn_end + 4.8e-6
+  meas tran reading avg i(vhold) from=$&t_up to=$&t_up_end
+  let up_after[k] = abs(reading)
+  meas tran reading avg i(vhold) from=$&t_dn to=$&t_dn_end
+  let dn_after[k] = abs(reading)
+  let k = k + 1
+end
+let mismatch_before_pct = 100*vecmax(abs(up_before - dn_before)/((up_before + dn_before)/2))
+let mismatch_pct = 100*vecmax(abs(up_after - dn_after)/((up_after + dn_after)/2))
+let icp_ua = 1e6*mean(dn_after)
+print mismatch_before_pct mismatch_pct icp_ua
+
+* PRECHARGE
+* vcap against dum at the end of each precharge cycle, 1 ns before cal rises
+let errors = vector(5)
+let k = 0
+while k < 5
+  let t_pre = 2.0617e-6 + 83.3333e-9*(1 + 6*k) - 1e-9
+  meas tran vcap_end find v(vcap) at=$&t_pre
+  meas tran dum_end find v(dum) at=$&t_pre
+  let errors[k] = abs(vcap_end - dum_end)
+  let k = k + 1
+end
+let precharge_error_mv = 1e3*vecmax(errors)
+print precharge_error_mv
+
+* FINAL CODE
+meas tran supply find v(vdd) at=6.3u
+meas tran ready_v find v(ready) at=6.3u
+meas tran b4 find v(t4) at=6.3u
+meas tran b3 find v(t3) at=6.3u
+meas tran b2 find v(t2) at=6.3u
+meas tran b1 find v(t1) at=6.3u
+meas tran b0 find v(t0) at=6.3u
+let level = supply/2
+let trim = 16*(b4 gt level) + 8*(b3 gt level) + 4*(b2 gt level) + 2*(b1 gt level) + (b0 gt level)
+let ready_seen = ready_v gt level
+print trim ready_seen
+.endc
+.end

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Lock time, frequency error and static phase offset of the pll bench, from its raw file."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+REF_HZ = 12e6
+DIVIDE = 8
+TARGET_HZ = REF_HZ * DIVIDE
+TOLERANCE = 0.0005
+WINDOW_CYCLES = 8
+
+
+def figures(waves, vdd, released):
+    time = measure.trace(waves, "time")
+    ref = measure.rising_edges(time, measure.trace(waves, "xdut.ref_i"), vdd / 2)
+    div = measure.rising_edges(time, measure.trace(waves, "xdut.div"), vdd / 2)
+    ready = measure.rising_edges(time, measure.trace(waves, "ready"), vdd / 2)
+    if ready.size == 0:
+        raise measure.MeasureError("ready never rose")
+    ends, frequency = measure.windowed_frequency(ref, div, DIVIDE, WINDOW_CYCLES)
+    after = ends - WINDOW_CYCLES / REF_HZ >= ready[0]
+    if not after.any():
+        raise measure.MeasureError("no whole frequency window after ready")
+    bits = [measure.trace(waves, f"xdut.t{bit}") for bit in range(5)]
+    return {
+        "trim_start": measure.code_at(time, bits, vdd, released + 1e-6),
+        "trim": measure.code_at(time, bits, vdd, time[-1]),
+        "lock_us": measure.lock_time(ends, frequency, TARGET_HZ, TOLERANCE, released) * 1e6,
+        "freq_error_pct": float(np.max(np.abs(frequency[after] / TARGET_HZ - 1)) * 100),
+        "spo_ps": abs(measure.phase_offset(ref, div, ready[0])) * 1e12,
+        "spo_signed_ps": measure.phase_offset(ref, div, ready[0]) * 1e12,
+        "ready_us": ready[0] * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?", default=None, help="raw file (default: $SIGNOFF_DIR/pll.raw)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--release", type=float, default=0.1e-6, help="time at which rstn rises, s")
+    args = parser.parse_args(argv)
+    raw = args.raw or Path(os.environ.get("SIGNOFF_DIR", "."), "pll.raw")
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        found = figures(measure.read_raw(raw), vdd, args.release)
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"pll_post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import pll_post  # noqa: E402
+
+VDD = 1.8
+
+
+def square(time, period, delay=0.0, rise=100e-12):
+    """A 0 to VDD clock with linear edges; its rising edges cross VDD/2 at delay + k*period."""
+    phase = np.mod(time - delay + rise / 2, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return VDD * (up - down)
+
+
+def write_raw(path, names, table):
+    lines = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    data = b"".join(struct.pack("<d", value) for row in table for value in row)
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data)
+
+
+# EDGES
+
+def test_rising_edges_known_times():
+    time = np.linspace(0, 1e-6, 200001)
+    edges = measure.rising_edges(time, square(time, 100e-9, delay=30e-9), VDD / 2)
+    assert edges[:3] == pytest.approx([30e-9, 130e-9, 230e-9], abs=1e-13)
+
+
+def test_rising_edges_ignores_falling():
+    time = np.linspace(0, 1e-6, 200001)
+    edges = measure.rising_edges(time, VDD - square(time, 100e-9, delay=30e-9), VDD / 2)
+    assert edges[0] == pytest.approx(80e-9, abs=1e-13)
+
+
+def test_rising_edges_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges([0, 2, 1], [0, 1, 0], 0.5)
+
+
+# FREQUENCY AND LOCK
+
+def test_windowed_frequency_known_answer():
+    ref = np.arange(40) / 12e6
+    div = np.arange(45) / 12.006e6
+    ends, frequency = measure.windowed_frequency(ref, div, 8)
+    assert frequency == pytest.approx(96.048e6, rel=1e-9)
+    assert ends[0] == pytest.approx(ref[8])
+
+
+def test_windowed_frequency_counts_divide():
+    ref = np.arange(40) / 12e6
+    div = np.arange(45) / 12e6
+    _, frequency = measure.windowed_frequency(ref, div, 4)
+    assert frequency == pytest.approx(48e6, rel=1e-9)
+
+
+def test_lock_time_last_entry_counts():
+    ends = np.arange(10) * 1e-6
+    frequency = 96e6 * np.array([0.9, 0.99, 1.0, 1.0, 1.01, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert measure.lock_time(ends, frequency, 96e6, 5e-4, 0.1e-6) == pytest.approx(4.9e-6)
+
+
+def test_lock_time_both_orders():
+    ends = np.arange(6) * 1e-6
+    early = 96e6 * np.array([1.01, 1.0, 1.0, 1.0, 1.0, 1.0])
+    late = 96e6 * np.array([1.0, 1.0, 1.0, 1.0, 1.01, 1.0])
+    assert measure.lock_time(ends, early, 96e6, 5e-4, 0) == pytest.approx(1e-6)
+    assert measure.lock_time(ends, late, 96e6, 5e-4, 0) == pytest.approx(5e-6)
+
+
+def test_lock_time_never():
+    assert measure.lock_time([1e-6, 2e-6], [96e6, 97e6], 96e6, 5e-4, 0) == np.inf
+
+
+# PHASE OFFSET
+
+def test_phase_offset_sign():
+    ref = np.arange(20) / 12e6
+    assert measure.phase_offset(ref, ref + 30e-12, 0) == pytest.approx(30e-12, abs=1e-15)
+    assert measure.phase_offset(ref, ref - 20e-12, 0) == pytest.approx(-20e-12, abs=1e-15)
+
+
+def test_phase_offset_window():
+    ref = np.arange(20) / 12e6
+    div = ref + np.where(ref > 0.8e-6, 10e-12, 1e-9)
+    assert measure.phase_offset(ref, div, 0.8e-6) == pytest.approx(10e-12, abs=1e-15)
+
+
+# MISMATCH AND CODES
+
+def test_worst_mismatch_both_orders():
+    up = [50e-6, 51e-6, 50e-6]
+    down = [50e-6, 50e-6, 48e-6]
+    assert measure.worst_mismatch(up, down) == pytest.approx(100 * 2 / 49)
+    assert measure.worst_mismatch(down, up) == pytest.approx(100 * 2 / 49)
+    assert measure.worst_mismatch(up[::-1], down[::-1]) == pytest.approx(100 * 2 / 49)
+
+
+def test_worst_mismatch_rejects_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_mismatch([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_mismatch([1e-6, np.nan], [1e-6, 1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_mismatch([0.0], [0.0])
+
+
+def test_code_at_bit_order():
+    time = np.array([0.0, 1.0])
+    bits = [np.full(2, VDD), np.zeros(2), np.zeros(2), np.zeros(2), np.full(2, VDD)]
+    assert measure.code_at(time, bits, VDD, 0.5) == 17
+
+
+# RAW FILES AND THE PLL FIGURES
+
+def loop_waves(offset=25e-12, ready_at=16.2e-6):
+    time = np.linspace(0, 20e-6, 400001)
+    return {
+        "time": time,
+        "xdut.ref_i": square(time, 1 / 12e6, delay=20e-9),
+        "xdut.div": square(time, 1 / 12e6, delay=20e-9 + offset),
+        "ready": np.where(time > ready_at, VDD, 0.0),
+        **{f"xdut.t{bit}": np.full(time.size, VDD * (bit in (0, 2, 3))) for bit in range(5)},
+    }
+
+
+def test_pll_figures_known_answer():
+    found = pll_post.figures(loop_waves(), VDD, 0.1e-6)
+    assert found["spo_ps"] == pytest.approx(25, abs=0.2)
+    assert found["spo_signed_ps"] == pytest.approx(25, abs=0.2)
+    assert found["freq_error_pct"] < 1e-3
+    assert found["trim"] == 13
+    assert found["lock_us"] < 1
+
+
+def test_pll_figures_lead_is_absolute():
+    found = pll_post.figures(loop_waves(offset=-40e-12), VDD, 0.1e-6)
+    assert found["spo_ps"] == pytest.approx(40, abs=0.2)
+    assert found["spo_signed_ps"] == pytest.approx(-40, abs=0.2)
+
+
+def test_raw_round_trip(tmp_path):
+    names = ["time", "v(xdut.div)"]
+    write_raw(tmp_path / "a.raw", names, [[0.0, 0.1], [1e-9, 1.7]])
+    waves = measure.read_raw(tmp_path / "a.raw")
+    assert waves["xdut.div"][1] == 1.7
+
+
+def test_raw_garbled_and_missing(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "x"], [[0.0, 0.1], [1e-9, 1.7]])
+    cut = (tmp_path / "a.raw").read_bytes()[:-5]
+    (tmp_path / "b.raw").write_bytes(cut)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "b.raw")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+    (tmp_path / "c.raw").write_text("Title: x\nNo. Variables: 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "c.raw")
+
+
+def test_pll_post_fails_on_missing_file(tmp_path, capsys):
+    assert pll_post.main([str(tmp_path / "none.raw"), "--vdd", "1.8"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_pll_post_fails_without_ready(tmp_path):
+    waves = loop_waves(ready_at=30e-6)
+    with pytest.raises(measure.MeasureError):
+        pll_post.figures(waves, VDD, 0.1e-6)

@@ -9,13 +9,15 @@ vbias_supply vdd_bias 0 {vdd}
 ibias vdd_bias ibias 10u
 
 * CONTROL VOLTAGE
-* The instrument that holds vctrl and reads the pump current. Before and after
-* the search it steps through 0.6 to 1.1 V, 200 ns a step: up alone for the
-* first 100 ns, down alone for the second.
-vhold vctrl 0 pwl(0 {vcal} 300n {vcal}
-+ 301n 0.6 499n 0.6 501n 0.7 699n 0.7 701n 0.8 899n 0.8 901n 0.9 1099n 0.9 1101n 1.0 1299n 1.0 1301n 1.1 1499n 1.1 1501n {vcal}
-+ 5100n {vcal}
-+ 5101n 0.6 5299n 0.6 5301n 0.7 5499n 0.7 5501n 0.8 5699n 0.8 5701n 0.9 5899n 0.9 5901n 1.0 6099n 1.0 6101n 1.1 6299n 1.1 6301n {vcal})
+* The instrument that holds vctrl and reads the pump current. In each window the
+* pump current is read once at vcal, up alone and then down alone, each only
+* briefly because the idle leg of the other source then drives dum away. Then
+* both sources pump together while vctrl steps from 0.6 to 1.1 V, 100 ns a step,
+* so that the reading is Iup - Idn with dum at rest.
+vhold vctrl 0 pwl(0 {vcal} 500n {vcal}
++ 501n 0.6 599n 0.6 601n 0.7 699n 0.7 701n 0.8 799n 0.8 801n 0.9 899n 0.9 901n 1.0 999n 1.0 1001n 1.1 1099n 1.1 1101n {vcal}
++ 5300n {vcal}
++ 5301n 0.6 5399n 0.6 5401n 0.7 5499n 0.7 5501n 0.8 5599n 0.8 5601n 0.9 5699n 0.9 5701n 1.0 5799n 1.0 5801n 1.1 5899n 1.1 5901n {vcal})
 
 * REFERENCE AND RESET
 vref ref_src 0 pulse(0 {vdd} 20n 0.3n 0.3n 41.367n 83.3333n)
@@ -26,12 +28,12 @@ xref_buf ref 0 0 vdd vdd ref_i sky130_fd_sc_hd__buf_2
 xrstn_buf rstn 0 0 vdd vdd rstn_i sky130_fd_sc_hd__buf_2
 
 * PUMP PULSES FROM THE BENCH
-vup up_src 0 pulse(0 {vdd} 300n 0.2n 0.2n 99.8n 200n 6)
-vdn dn_src 0 pulse(0 {vdd} 400n 0.2n 0.2n 99.8n 200n 6)
-vup2 up_src2 0 pulse(0 {vdd} 5100n 0.2n 0.2n 99.8n 200n 6)
-vdn2 dn_src2 0 pulse(0 {vdd} 5200n 0.2n 0.2n 99.8n 200n 6)
-xup_or up_src up_src2 0 0 vdd vdd up sky130_fd_sc_hd__or2_1
-xdn_or dn_src dn_src2 0 0 vdd vdd dn sky130_fd_sc_hd__or2_1
+vup_before up_before 0 pwl(0 0 300n 0 300.2n {vdd} 340n {vdd} 340.2n 0 500n 0 500.2n {vdd} 1100n {vdd} 1100.2n 0)
+vdn_before dn_before 0 pwl(0 0 400n 0 400.2n {vdd} 440n {vdd} 440.2n 0 500n 0 500.2n {vdd} 1100n {vdd} 1100.2n 0)
+vup_after up_after 0 pwl(0 0 5100n 0 5100.2n {vdd} 5140n {vdd} 5140.2n 0 5300n 0 5300.2n {vdd} 5900n {vdd} 5900.2n 0)
+vdn_after dn_after 0 pwl(0 0 5200n 0 5200.2n {vdd} 5240n {vdd} 5240.2n 0 5300n 0 5300.2n {vdd} 5900n {vdd} 5900.2n 0)
+xup_or up_before up_after 0 0 vdd vdd up sky130_fd_sc_hd__or2_1
+xdn_or dn_before dn_after 0 0 vdd vdd dn sky130_fd_sc_hd__or2_1
 
 * DEVICES UNDER TEST
 xcp vdd 0 ibias up dn hold pre cal half t4 t3 t2 t1 t0 vctrl vcap dum dum cp_core
@@ -61,41 +63,39 @@ xb_cmp_clk l_cmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
 xb_ready l_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_1
 cw_ready ready 0 5f
 
-.save i(vhold) v(vcap) v(dum) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
-.tran 50p 6.35u 0 200p
+.save i(vhold) v(vcap) v(dum) v(up) v(dn) v(hold) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
+.tran 50p 5.95u 0 200p
 .control
 run
 
 * PUMP CURRENTS
-* Read over the last 40 ns of each 100 ns half step
-let up_before = vector(6)
-let dn_before = vector(6)
-let up_after = vector(6)
-let dn_after = vector(6)
+* Alone, 15 to 35 ns after the switch; together, over the last 40 ns of each step
+meas tran up_alone_before avg i(vhold) from=315n to=335n
+meas tran dn_alone_before avg i(vhold) from=415n to=435n
+meas tran up_alone_after avg i(vhold) from=5115n to=5135n
+meas tran dn_alone_after avg i(vhold) from=5215n to=5235n
+let icp_before = (abs(up_alone_before) + abs(dn_alone_before))/2
+let icp_after = (abs(up_alone_after) + abs(dn_alone_after))/2
+let net_before = vector(6)
+let net_after = vector(6)
 let k = 0
 while k < 6
-  let t_up = 0.36e-6 + 0.2e-6*k
-  let t_up_end = t_up + 40e-9
-  let t_dn = t_up + 0.1e-6
-  let t_dn_end = t_dn + 40e-9
-  meas tran reading avg i(vhold) from=$&t_up to=$&t_up_end
-  let up_before[k] = abs(reading)
-  meas tran reading avg i(vhold) from=$&t_dn to=$&t_dn_end
-  let dn_before[k] = abs(reading)
-  let t_up = t_up + 4.8e-6
-  let t_up_end = t_up_end + 4.8e-6
-  let t_dn = t_dn + 4.8e-6
-  let t_dn_end = t_dn_end + 4.8e-6
-  meas tran reading avg i(vhold) from=$&t_up to=$&t_up_end
-  let up_after[k] = abs(reading)
-  meas tran reading avg i(vhold) from=$&t_dn to=$&t_dn_end
-  let dn_after[k] = abs(reading)
+  let t_from = 0.56e-6 + 0.1e-6*k
+  let t_to = t_from + 40e-9
+  meas tran reading avg i(vhold) from=$&t_from to=$&t_to
+  let net_before[k] = reading
+  let t_from = t_from + 4.8e-6
+  let t_to = t_to + 4.8e-6
+  meas tran reading avg i(vhold) from=$&t_from to=$&t_to
+  let net_after[k] = reading
   let k = k + 1
 end
-let mismatch_before_pct = 100*vecmax(abs(up_before - dn_before)/((up_before + dn_before)/2))
-let mismatch_pct = 100*vecmax(abs(up_after - dn_after)/((up_after + dn_after)/2))
-let icp_ua = 1e6*mean(dn_after)
+let mismatch_before_pct = 100*vecmax(abs(net_before))/icp_before
+let mismatch_pct = 100*vecmax(abs(net_after))/icp_after
+let icp_ua = 1e6*icp_after
+let net_after_na = 1e9*net_after
 print mismatch_before_pct mismatch_pct icp_ua
+print net_after_na
 
 * PRECHARGE
 * vcap against dum at the end of each precharge cycle, 1 ns before cal rises
@@ -112,13 +112,13 @@ let precharge_error_mv = 1e3*vecmax(errors)
 print precharge_error_mv
 
 * FINAL CODE
-meas tran supply find v(vdd) at=6.3u
-meas tran ready_v find v(ready) at=6.3u
-meas tran b4 find v(t4) at=6.3u
-meas tran b3 find v(t3) at=6.3u
-meas tran b2 find v(t2) at=6.3u
-meas tran b1 find v(t1) at=6.3u
-meas tran b0 find v(t0) at=6.3u
+meas tran supply find v(vdd) at=5.94u
+meas tran ready_v find v(ready) at=5.94u
+meas tran b4 find v(t4) at=5.94u
+meas tran b3 find v(t3) at=5.94u
+meas tran b2 find v(t2) at=5.94u
+meas tran b1 find v(t1) at=5.94u
+meas tran b0 find v(t0) at=5.94u
 let level = supply/2
 let trim = 16*(b4 gt level) + 8*(b3 gt level) + 4*(b2 gt level) + 2*(b1 gt level) + (b0 gt level)
 let ready_seen = ready_v gt level

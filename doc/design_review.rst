@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+specification and the plan and who worked concrete cases by hand. A second reading of the
+plan added case SR1. Each row names the test or run that covers it; where that run belongs
+to a later step, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss, -40 C, 1.62 V the loop locks near 0.95 V, where a standard-threshold
+       transmission gate is off on both halves. A hold switch in series with the pump
+       starves the up current, and a standard precharge gate leaves most of Ccal's old error.
+     - serious
+     - Three steering legs for each source (vctrl, dum, vcap), so nothing is in series with
+       vctrl or vcap. The precharge gate is lvt on both halves. The mismatch rows also run at
+       vcal = 0.85 V.
+     - ``cal`` at vcal 0.6, 0.85 and 1.1 V on every corner and 8 seeds (mismatch_pct);
+       project row ``precharge_ss_cold`` (precharge_error_mv at most 8 mV at ss_cold);
+       ``pll`` lock at ss_cold
+   * - DR2
+     - A whole-loop ripple run at two tolerances in the model bench would cost about
+       500 CPU-minutes in CI.
+     - serious
+     - The transistor ripple comes from a short run of pfd, cp_core and loop_filter inside
+       the model bench. The tolerance-halving proof is a make target at tt.
+     - CPU time of every bench and of the whole run, printed by ``.ci/run``; the model bench
+       and the make target belong to the model step (pending)
+   * - DR3
+     - A bench source written as sinking ibias pulls the diode below ground and turns
+       every mirror off.
+     - major
+     - Every bench sources 10 uA from a supply of its own into ibias. The supply current is
+       read at vdd alone.
+     - ``pll`` lock at every corner and idd_ma; ``cp``, ``buffer`` and ``cal`` benches
+   * - DR4
+     - Clearing a trim bit when vcap is high truncates, so the residual is up to one LSB and
+       always of one sign. Comparing with vctrl after precharging from dum adds the
+       buffer's follower error.
+     - major
+     - A half-LSB down unit conducts into vcap during the window, so the search rounds.
+       Ccal is precharged from dum and compared with dum. cal_ctrl flags a final code of 0 or
+       31 on rail.
+     - ``cal`` rows mismatch_pct and mismatch_stretch; the logic's self-checking bench
+       checks rounding and rail (logic step, pending)
+   * - DR5
+     - A PFD that is not held in reset pumps vctrl to the rail before rstn rises. The ring then
+       runs near 430 MHz at ff_hot, beyond what the divider was checked for.
+     - major
+     - rst clears both PFD flip-flops and discharges both filter capacitors. The divider must
+       divide at the VCO's top frequency at every corner.
+     - ``pll`` starts from rstn released onto the discharged filter; project row
+       ``vco_divides_at_fmax`` on every corner
+   * - DR6
+     - With a wait of 160 cycles, ready came too late in a 20 us run to measure frequency and
+       offset after calibration.
+     - major
+     - LOCK_WAIT = 128, ready at 16.2 us, rstn released at 0.1 us, run of 20 us.
+     - ``pll`` freq_error_pct and spo_ps after ready
+   * - DR7
+     - At an end code the mismatch part of the ripple is small against the common switching
+       part, so a model with no mismatch term would still agree within 3 dB.
+     - major
+     - The ripple run measures both end codes at reltol 1e-6 and the model is compared on
+       their phasor difference too.
+     - ``model`` rows ripple_agreement and a project row on the difference (model step,
+       pending)
+   * - DR8
+     - hold changing on the rising reference edge cuts a PFD pulse, and cal falling as the
+       comparator fires adds a one-sided error.
+     - minor
+     - cal_ctrl changes its outputs on the falling reference edge. cmp_clk rises half a cycle
+       after cal falls. Every bridge delay is set.
+     - ``pll`` spo_ps after release; edge checks in the logic's self-checking bench (logic
+       step, pending)
+   * - DR9
+     - The end-code loop cannot be reached through the top's ports.
+     - minor
+     - The ripple run builds the pump path from pfd, cp_core and loop_filter with the trim
+       tied.
+     - ``model`` bench (model step, pending)
+   * - DR10
+     - One inverter chain cannot hold a reset pulse of 0.6 to 1.2 ns over corners.
+     - minor
+     - The reset pulse must be at least 1.5 times the pump switches' turn-on and within 0.5
+       to 1.5 ns at every corner.
+     - ``pfd`` bench, project rows ``pfd_reset_min`` and ``pfd_reset_max`` on every corner;
+       ``pll`` spo_ps
+   * - DR11
+     - C1 = 120 pF with C2 = 7.5 pF puts the pole 17 times the zero.
+     - minor
+     - C2 = 8 pF.
+     - ``loop_filter`` netlist; ``model`` pm_deg from the filter as built (model step,
+       pending)
+   * - SR1
+     - The V-to-I is referred to ground while the starved stages swing to vdd, so the
+       frequency at a fixed control falls about as 1/vdd. A slow cold die at 1.98 V, or a
+       fast hot die at 1.62 V, can put V96 outside 0.6 to 1.1 V while the three corners,
+       which pair slow with 1.62 V and fast with 1.98 V, all pass.
+     - major
+     - The VCO bench also runs each corner at both supply ends.
+     - project row ``vco_v96_supply`` (vco.v96_v at vdd 1.62 and 1.98 V on every corner)

@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are schematic
+figures from `signoff sim` at the corner named.
+
+## Charge pump core
+
+- **Pump current 10 % low.** A plain ibias diode ran at a drain-source voltage of 0.64 V while the
+  sinks sat at 0.03 to 0.12 V, so Icp was 45 uA. The diode is now taken at its cascode's drain, and
+  the cascode-bias diodes are sized so that the mirrors sit near 0.2 V.
+- **Trim LSB twice its target.** DAC bits drawn as single fingers of 1 to 16 um gave an LSB of
+  0.58 uA and a range of -7.3 to +10.2 % through the narrow-width effect. The reference, the main
+  up source and every bit now use 1 um fingers, and the LSB is 0.248 uA at tt.
+- **DC sweeps slow.** Every DC point of the core fails plain Newton and falls back to gmin stepping
+  (0.17 s a point), because the PMOS reference loop takes its diode at the cascode drain. The cp
+  bench sweeps in 50 mV steps. Transient runs are not affected.
+- **Up leg opened late.** 6 um PMOS legs with weak pull-ups of L = 0.3 um left the up leg on
+  after its edge and injected +2.7 fC at ff_hot. The legs are 3 um now and the weak devices are
+  minimum length.
+- **Switching charge above target (open).** The net charge into vctrl with up and dn pulsing 1 ns
+  together is -1.9 fC at ss_cold, about -1.3 fC of it switching, against about 1 fC planned. The
+  spread over corners comes from the lvt PMOS legs' timing against the NMOS legs. Widening the
+  PMOS legs to 4 um did not help.
+
+## Calibration bench
+
+- **Mismatch read 6 to 9 % before and after the trim.** The first cal bench read each source alone
+  into vctrl for 100 ns. The idle leg of the other source then drove dum to a rail (the replica
+  buffer can return only its 20 uA tail), which disturbed the shared bias and coupled into vctrl,
+  so the readings moved by several microamperes. The bench now reads Iup - Idn with both sources
+  pumping together, where dum stays at rest, and reads each source alone only for 20 ns at vcal
+  to scale the result. The same core then reads 1.1 % before and 0.64 % after the trim at tt.
+
+## Phase detector
+
+- **Reset pulse spread 2.5 times.** The first cut's reset was 0.94 to 2.32 ns over the corners,
+  because the trip point of an inv_1 after the RC delay drops at ss_cold. An lvt threshold inverter
+  sized for a mid-supply trip, a nand2_2 driver and a smaller RC give 0.66 to 1.19 ns.
+- **Bench measures failed.** `{vdd}` is not expanded inside `.control`, so every threshold was
+  wrong. The bench takes the level from `v(vdd)`.
+
+## Comparator
+
+- **Hysteresis and a wrong first decision.** A NAND SR latch hung directly on the StrongARM nodes
+  loads them according to its state. Isolating inverters and a NOR SR latch removed it.
+- **Kickback of 37 to 61 mV on Ccal** at 1.15 V common mode. Each input now also drives an lvt MOS
+  capacitor whose channel is tied to clk and empties as the input device's channel forms. The
+  kickback is 2.7 to 4.5 mV (open: about 1 mV was planned).
+- **Offset sigma 4.9 mV.** The first sizes (pair 8/1, latch 1/0.15) left too little margin against
+  the 10 mV (3 sigma) budget. The pair is 12/1 and the latch 2/0.6 now, for about 2.9 mV sigma in
+  32 seeded runs at tt.
+
+## VCO and divider
+
+- **Ring too fast.** The first ring ran 277 MHz at 0.85 V because its inverters were too small.
+  They are 8/4 um now and set the stage capacitance.
+- **No headroom at ss_cold.** A standard-threshold PMOS diode left the V-to-I drain near 0.45 V at
+  ss_cold, 1.62 V, and the frequency went flat above 1.0 V. The diode, the headers and the bias
+  mirror are lvt now.
+- **V96 spread too wide.** A supply-tracking bleed of about 70 % of the lock current spread V96
+  from 0.53 to 1.0 V over the corners, because Vsg/R varies 0.65 to 1.4 times. The bleed resistor
+  was doubled and the degeneration halved, for 0.73 to 0.97 V over the corners at both supply ends.
+- **VCO bench too slow.** A staircase at a 10 ps step limit took over 11 CPU-minutes. A coarse
+  staircase finds the bracket and a short fine pass runs on two points either side of V96.

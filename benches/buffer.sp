@@ -96,5 +96,6 @@ let pm_deg = $pmv
 let ugf_mhz = $ugfv / 1e6
 let gain_db = $gainv
 print pm_deg ugf_mhz gain_db
+rusage time
 .endc
 .end

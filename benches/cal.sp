@@ -59,12 +59,16 @@ xb_hold l_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
 xb_pre l_pre 0 0 vdd vdd pre sky130_fd_sc_hd__buf_1
 xb_cal l_cal 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
 xb_half l_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
-xb_cmp_clk l_cmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
+xb_cmp_clk l_cmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xb_ready l_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_1
 cw_ready ready 0 5f
 
+* The comparator's output latch has no reset, so it starts low
+.ic v(xcmp.hold)=0
+
 .save i(vhold) v(vcap) v(dum) v(up) v(dn) v(hold) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
-.tran 50p 5.95u 0 200p
+.options bypass=1 klu
+.tran 100p 5.95u 0 1n
 .control
 run
 
@@ -123,5 +127,6 @@ let level = supply/2
 let trim = 16*(b4 gt level) + 8*(b3 gt level) + 4*(b2 gt level) + 2*(b1 gt level) + (b0 gt level)
 let ready_seen = ready_v gt level
 print trim ready_seen
+rusage time
 .endc
 .end

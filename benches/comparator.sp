@@ -91,5 +91,6 @@ while k <= 6
 end
 
 print decide_ns correct kickback_mv kickback_settled_mv
+rusage time
 .endc
 .end

@@ -148,5 +148,6 @@ let qnet_sign = qcycle / abs(qcycle)
 let qfirst_fc = qfirst * 1e15
 let qdc_fc = ($iu85 + $id85) * 1e-9 * 1e15
 print qnet_fc qnet_sign qfirst_fc qdc_fc
+rusage time
 .endc
 .end

@@ -8,5 +8,6 @@ iin 0 vctrl dc 0 ac 1
 run
 meas ac zref find vdb(vctrl) at=12e6
 meas ac zlow find vdb(vctrl) at=1e3
+rusage time
 .endc
 .end

@@ -115,5 +115,6 @@ end
 print reset_ns reset_dn_ns up_dn_skew_ps
 print error_ref5_ps error_ref10_ps error_ref20_ps error_div5_ps error_div10_ps error_div20_ps
 print dead_zone_ps rst_holds rst_clears
+rusage time
 .endc
 .end

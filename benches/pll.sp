@@ -26,9 +26,16 @@ cw_clk_out clk_out 0 30f
 xready_load ready 0 0 vdd_load vdd_load ready_load sky130_fd_sc_hd__inv_1
 xrail_load rail 0 0 vdd_load vdd_load rail_load sky130_fd_sc_hd__inv_1
 
+* SIMULATION
+* Device bypass and KLU cut the run to about a third. The ring's edges still set
+* the step through the truncation error, so the 500 ps ceiling only acts between them.
+* The comparator's output latch has no reset, so it starts low
+.ic v(xdut.xcmp.hold)=0
+
 .save v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.vctrl) i(vdd)
 + v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
-.tran 20p 20u 0 50p
+.options bypass=1 klu
+.tran 200p 20u 0 500p
 .control
 run
 * Supply current over 40 reference cycles after ready
@@ -38,5 +45,6 @@ print idd_ma
 meas tran vctrl_lock_v avg v(xdut.vctrl) from=16.5u to=19.8333u
 set filetype=binary
 write pll.raw v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.vctrl)
+rusage time
 .endc
 .end

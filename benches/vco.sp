@@ -133,5 +133,6 @@ echo "f0_mhz = $f0_mhz"
 echo "divides_at_fmax = $divides"
 echo "clk_edges_per_two_div = $nclk"
 echo "idd_ua = $&idd_ua"
+rusage time
 .endc
 .end

@@ -36,7 +36,7 @@ xb_hold l_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
 xb_pre l_pre vss vss vdd vdd pre sky130_fd_sc_hd__buf_1
 xb_cal l_cal vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
 xb_half l_half vss vss vdd vdd half sky130_fd_sc_hd__buf_1
-xb_cmp_clk l_cmp_clk vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_1
+xb_cmp_clk l_cmp_clk vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xb_ready l_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 xb_rail l_rail vss vss vdd vdd rail sky130_fd_sc_hd__buf_2
 

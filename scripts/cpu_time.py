@@ -20,7 +20,7 @@ def main(folder):
         found = ANALYSIS.findall(log.read_text(errors="replace"))
         if not found:
             continue
-        value = sum(map(float, found))
+        value = max(map(float, found))
         seconds[bench] += value
         runs[bench] += 1
         longest[bench] = max(longest[bench], value)

@@ -62,3 +62,14 @@ figures from `signoff sim` at the corner named.
   was doubled and the degeneration halved, for 0.73 to 0.97 V over the corners at both supply ends.
 - **VCO bench too slow.** A staircase at a 10 ps step limit took over 11 CPU-minutes. A coarse
   staircase finds the bracket and a short fine pass runs on two points either side of V96.
+
+## Whole loop
+
+- **pll bench over its CPU budget.** The first pll run at tt did not finish in 40 minutes: with a
+  50 ps step ceiling the whole loop took 262 s of CPU for each microsecond (3.4 ms an iteration,
+  most of it device evaluation of about 400 transistors). Device bypass, KLU and a 500 ps ceiling
+  between the ring's edges brought the 20 us run to 2363 s at tt (39 minutes), still over the
+  15 minute budget. It is kept, because the run length is set by the product's lock wait and the
+  whole loop must be transistors.
+- **cal bench over its CPU budget.** A cal run took 99 s at ss_cold with a 200 ps ceiling. Bypass,
+  KLU and a 1 ns ceiling give 26 s, with mismatch figures within 0.15 % of the slower run.

@@ -91,11 +91,14 @@ def windowed_frequency(ref_edges, div_edges, divide, cycles=8):
     return end[keep], frequency[keep]
 
 
-def lock_time(ends, frequency, target, tolerance, released):
-    """Time from release to the end of the first window after which every window is within tolerance."""
+def lock_time(ends, frequency, target, tolerance, released, until=np.inf):
+    """Time from release to the end of the first window after which every window up to until is within tolerance."""
+    ends, frequency = np.asarray(ends, float), np.asarray(frequency, float)
+    frequency = frequency[ends <= until]
+    ends = ends[ends <= until]
     if len(ends) == 0:
         raise MeasureError("no frequency windows")
-    inside = np.abs(np.asarray(frequency) / target - 1) <= tolerance
+    inside = np.abs(frequency / target - 1) <= tolerance
     if not inside[-1]:
         return np.inf
     outside = np.nonzero(~inside)[0]

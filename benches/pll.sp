@@ -33,7 +33,7 @@ xrail_load rail 0 0 vdd_load vdd_load rail_load sky130_fd_sc_hd__inv_1
 .ic v(xdut.xcmp.hold)=0
 
 .save v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.vctrl) i(vdd)
-+ v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
++ v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.hold)
 .options bypass=1 klu
 .tran 200p 20u 0 500p
 .control
@@ -44,7 +44,7 @@ let idd_ma = -idd_avg*1e3
 print idd_ma
 meas tran vctrl_lock_v avg v(xdut.vctrl) from=16.5u to=19.8333u
 set filetype=binary
-write pll.raw v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.vctrl)
+write pll.raw v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.vctrl) v(xdut.hold)
 rusage time
 .endc
 .end

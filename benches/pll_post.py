@@ -25,15 +25,25 @@ def figures(waves, vdd, released):
     ready = measure.rising_edges(time, measure.trace(waves, "ready"), vdd / 2)
     if ready.size == 0:
         raise measure.MeasureError("ready never rose")
+    hold = measure.trace(waves, "xdut.hold")
+    search = measure.rising_edges(time, hold, vdd / 2)
+    release = measure.rising_edges(time, vdd - hold, vdd / 2)
+    if search.size == 0 or release.size == 0 or not search[0] < release[0] < ready[0]:
+        raise measure.MeasureError("hold does not rise and fall once before ready")
     ends, frequency = measure.windowed_frequency(ref, div, DIVIDE, WINDOW_CYCLES)
-    after = ends - WINDOW_CYCLES / REF_HZ >= ready[0]
-    if not after.any():
-        raise measure.MeasureError("no whole frequency window after ready")
+    starts = ends - WINDOW_CYCLES / REF_HZ
+    after = starts >= ready[0]
+    settling = (starts >= release[0]) & (ends <= ready[0])
+    if not after.any() or not settling.any():
+        raise measure.MeasureError("no whole frequency window after ready, or between release and ready")
     bits = [measure.trace(waves, f"xdut.t{bit}") for bit in range(5)]
     return {
         "trim_start": measure.code_at(time, bits, vdd, released + 1e-6),
         "trim": measure.code_at(time, bits, vdd, time[-1]),
-        "lock_us": measure.lock_time(ends, frequency, TARGET_HZ, TOLERANCE, released) * 1e6,
+        # The search opens the loop on purpose, so lock is judged up to its start.
+        "lock_us": measure.lock_time(ends, frequency, TARGET_HZ, TOLERANCE, released, until=search[0]) * 1e6,
+        "search_us": search[0] * 1e6,
+        "settling_error_pct": float(np.max(np.abs(frequency[settling] / TARGET_HZ - 1)) * 100),
         "freq_error_pct": float(np.max(np.abs(frequency[after] / TARGET_HZ - 1)) * 100),
         "spo_ps": abs(measure.phase_offset(ref, div, ready[0])) * 1e12,
         "spo_signed_ps": measure.phase_offset(ref, div, ready[0]) * 1e12,

@@ -80,6 +80,13 @@ def test_lock_time_both_orders():
     assert measure.lock_time(ends, late, 96e6, 5e-4, 0) == pytest.approx(5e-6)
 
 
+def test_lock_time_until():
+    ends = np.arange(6) * 1e-6
+    late = 96e6 * np.array([1.01, 1.0, 1.0, 1.0, 1.01, 1.0])
+    assert measure.lock_time(ends, late, 96e6, 5e-4, 0, until=3.5e-6) == pytest.approx(1e-6)
+    assert measure.lock_time(ends, late, 96e6, 5e-4, 0, until=4e-6) == np.inf
+
+
 def test_lock_time_never():
     assert measure.lock_time([1e-6, 2e-6], [96e6, 97e6], 96e6, 5e-4, 0) == np.inf
 
@@ -132,6 +139,7 @@ def loop_waves(offset=25e-12, ready_at=16.2e-6):
         "xdut.ref_i": square(time, 1 / 12e6, delay=20e-9),
         "xdut.div": square(time, 1 / 12e6, delay=20e-9 + offset),
         "ready": np.where(time > ready_at, VDD, 0.0),
+        "xdut.hold": np.where((time > 10.7e-6) & (time < 13.2e-6), VDD, 0.0),
         **{f"xdut.t{bit}": np.full(time.size, VDD * (bit in (0, 2, 3))) for bit in range(5)},
     }
 
@@ -143,6 +151,26 @@ def test_pll_figures_known_answer():
     assert found["freq_error_pct"] < 1e-3
     assert found["trim"] == 13
     assert found["lock_us"] < 1
+
+
+def test_pll_figures_search_window():
+    waves = loop_waves()
+    time = waves["time"]
+    # A 0.2 % step from 13.2 to 14 us, after the search releases hold
+    waves["xdut.div"] = square(time, 1 / 12e6, delay=20e-9 + 25e-12)
+    shifted = (time > 13.2e-6) & (time < 14e-6)
+    waves["xdut.div"][shifted] = square(time[shifted], 1 / (12e6 * 1.002), delay=20e-9)
+    found = pll_post.figures(waves, VDD, 0.1e-6)
+    assert found["lock_us"] < 1
+    assert found["settling_error_pct"] > 0.05
+    assert found["search_us"] == pytest.approx(10.7, abs=0.01)
+
+
+def test_pll_figures_need_hold():
+    waves = loop_waves()
+    waves["xdut.hold"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        pll_post.figures(waves, VDD, 0.1e-6)
 
 
 def test_pll_figures_lead_is_absolute():

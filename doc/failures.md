@@ -73,3 +73,13 @@ figures from `signoff sim` at the corner named.
   whole loop must be transistors.
 - **cal bench over its CPU budget.** A cal run took 99 s at ss_cold with a 200 ps ceiling. Bypass,
   KLU and a 1 ns ceiling give 26 s, with mismatch figures within 0.15 % of the slower run.
+- **lock_us read 13.9 us at ss_cold.** The first lock measure asked every 8-cycle window up to the
+  end of the run to stay within 0.05 %, so it counted the re-settling after the search releases
+  hold (0.067 % for about 0.7 us at ss_cold, after the trim moved from 16 to 18). The search opens
+  the loop on purpose and the specification's lock is the lock from a discharged filter, so
+  lock_us is now judged up to the search's start (6.9 us at ss_cold). The error between release
+  and ready is printed on its own as settling_error_pct, and the error after ready stays a row.
+- **Precharge residue in mismatch samples (open).** The nominal runs leave at most 6.8 mV between
+  vcap and dum after a precharge cycle at ss_cold, but two of the 24 seeded runs there leave 10.1
+  and 10.4 mV, over the 8 mV project row. The row now runs the seeds too, and stands in the
+  pending list.

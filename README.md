@@ -51,7 +51,7 @@ fails is listed in `signoff/pending`.
 | spur_dbc, spur_stretch, pm_deg, jitter_ps, ripple_agreement | see the specification | | | | not measured: no model yet (pending) |
 | logic_failures, flow_violations, flow_slack_slow, flow_slack_fast | see the specification | | | | not measured: no logic bench or flow yet (pending) |
 | core_area | reported | | | | not measured: no layout yet |
-| precharge_ss_cold (project): vcap - dum after precharge, 8 seeds | at most 8 mV | 10.4 mV | ss_cold, vcal 0.85, seed 5 | 0.71 to 10.4 | missed, schematic (pending) |
+| precharge_ss_cold (project): vcap - dum after precharge, 8 seeds | at most 8 mV | 10.7 mV | ss_cold, vcal 0.85, seed 2 | 0.51 to 10.7, 3 of 24 over | missed, schematic (pending) |
 | vco_divides_at_fmax (project) | 1 | 1 | every corner | | met, schematic |
 | vco_v96_supply (project): V96 at 1.62 and 1.98 V on every corner | 0.6 to 1.1 V | 0.730 V | ff_hot, 1.62 V | 0.730 to 0.966 | met, schematic |
 | pfd_reset (project): reset pulse width | 0.5 to 1.5 ns | 0.656 ns | ff_hot | 0.656 to 1.19 | met, schematic |
@@ -65,9 +65,9 @@ The pll bench at each corner, from the same run:
 | ff_hot | 4.67 | 16 to 16 | 0.783 | -15.2 | 0.008 | 0.010 |
 
 The planted fault (`tests/faults/pfd_short_reset.patch`) was caught by the run: the shortened
-reset pulse misses the pfd_reset row at ff_hot. CPU time of the run: pll 2512 s at its longest
-corner (budget 15 minutes, over), cal 75 runs of at most 33 s, vco 38 s at most, whole sign-off
-42 minutes wall on 8 cores.
+reset pulse misses the pfd_reset row at ff_hot. CPU time, which varies a little from run to run:
+pll about 45 minutes at its longest corner (budget 15 minutes, over), cal 72 runs of at most about
+30 s, vco under a minute a run, and the whole sign-off about 46 minutes wall on 8 cores.
 
 ## Layout of the repository
 

@@ -80,6 +80,6 @@ figures from `signoff sim` at the corner named.
   lock_us is now judged up to the search's start (6.9 us at ss_cold). The error between release
   and ready is printed on its own as settling_error_pct, and the error after ready stays a row.
 - **Precharge residue in mismatch samples (open).** The nominal runs leave at most 6.8 mV between
-  vcap and dum after a precharge cycle at ss_cold, but two of the 24 seeded runs there leave 10.1
-  and 10.4 mV, over the 8 mV project row. The row now runs the seeds too, and stands in the
-  pending list.
+  vcap and dum after a precharge cycle at ss_cold, but three of the 24 seeded runs there leave more
+  than the 8 mV project row, at worst 10.7 mV (vcal 0.85 V, seed 2). The row now runs the seeds
+  too, and stands in the pending list. This is the first attempt at the row.

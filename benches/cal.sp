@@ -13,11 +13,12 @@ ibias vdd_bias ibias 10u
 * pump current is read once at vcal, up alone and then down alone, each only
 * briefly because the idle leg of the other source then drives dum away. Then
 * both sources pump together while vctrl steps from 0.6 to 1.1 V, 100 ns a step,
-* so that the reading is Iup - Idn with dum at rest.
+* so that the reading is Iup - Idn with dum at rest. The first step, from vcal down
+* to 0.6 V, is held 200 ns, because dum settles slowest after it.
 vhold vctrl 0 pwl(0 {vcal} 500n {vcal}
-+ 501n 0.6 599n 0.6 601n 0.7 699n 0.7 701n 0.8 799n 0.8 801n 0.9 899n 0.9 901n 1.0 999n 1.0 1001n 1.1 1099n 1.1 1101n {vcal}
++ 501n 0.6 699n 0.6 701n 0.7 799n 0.7 801n 0.8 899n 0.8 901n 0.9 999n 0.9 1001n 1.0 1099n 1.0 1101n 1.1 1199n 1.1 1201n {vcal}
 + 5300n {vcal}
-+ 5301n 0.6 5399n 0.6 5401n 0.7 5499n 0.7 5501n 0.8 5599n 0.8 5601n 0.9 5699n 0.9 5701n 1.0 5799n 1.0 5801n 1.1 5899n 1.1 5901n {vcal})
++ 5301n 0.6 5499n 0.6 5501n 0.7 5599n 0.7 5601n 0.8 5699n 0.8 5701n 0.9 5799n 0.9 5801n 1.0 5899n 1.0 5901n 1.1 5999n 1.1 6001n {vcal})
 
 * REFERENCE AND RESET
 vref ref_src 0 pulse(0 {vdd} 20n 0.3n 0.3n 41.367n 83.3333n)
@@ -28,10 +29,10 @@ xref_buf ref 0 0 vdd vdd ref_i sky130_fd_sc_hd__buf_2
 xrstn_buf rstn 0 0 vdd vdd rstn_i sky130_fd_sc_hd__buf_2
 
 * PUMP PULSES FROM THE BENCH
-vup_before up_before 0 pwl(0 0 300n 0 300.2n {vdd} 340n {vdd} 340.2n 0 500n 0 500.2n {vdd} 1100n {vdd} 1100.2n 0)
-vdn_before dn_before 0 pwl(0 0 400n 0 400.2n {vdd} 440n {vdd} 440.2n 0 500n 0 500.2n {vdd} 1100n {vdd} 1100.2n 0)
-vup_after up_after 0 pwl(0 0 5100n 0 5100.2n {vdd} 5140n {vdd} 5140.2n 0 5300n 0 5300.2n {vdd} 5900n {vdd} 5900.2n 0)
-vdn_after dn_after 0 pwl(0 0 5200n 0 5200.2n {vdd} 5240n {vdd} 5240.2n 0 5300n 0 5300.2n {vdd} 5900n {vdd} 5900.2n 0)
+vup_before up_before 0 pwl(0 0 300n 0 300.2n {vdd} 340n {vdd} 340.2n 0 500n 0 500.2n {vdd} 1200n {vdd} 1200.2n 0)
+vdn_before dn_before 0 pwl(0 0 400n 0 400.2n {vdd} 440n {vdd} 440.2n 0 500n 0 500.2n {vdd} 1200n {vdd} 1200.2n 0)
+vup_after up_after 0 pwl(0 0 5100n 0 5100.2n {vdd} 5140n {vdd} 5140.2n 0 5300n 0 5300.2n {vdd} 6000n {vdd} 6000.2n 0)
+vdn_after dn_after 0 pwl(0 0 5200n 0 5200.2n {vdd} 5240n {vdd} 5240.2n 0 5300n 0 5300.2n {vdd} 6000n {vdd} 6000.2n 0)
 xup_or up_before up_after 0 0 vdd vdd up sky130_fd_sc_hd__or2_1
 xdn_or dn_before dn_after 0 0 vdd vdd dn sky130_fd_sc_hd__or2_1
 
@@ -68,7 +69,7 @@ cw_ready ready 0 5f
 
 .save i(vhold) v(vcap) v(dum) v(up) v(dn) v(hold) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
 .options bypass=1 klu
-.tran 100p 5.95u 0 1n
+.tran 100p 6.05u 0 1n
 .control
 run
 
@@ -84,7 +85,7 @@ let net_before = vector(6)
 let net_after = vector(6)
 let k = 0
 while k < 6
-  let t_from = 0.56e-6 + 0.1e-6*k
+  let t_from = 0.66e-6 + 0.1e-6*k
   let t_to = t_from + 40e-9
   meas tran reading avg i(vhold) from=$&t_from to=$&t_to
   let net_before[k] = reading
@@ -116,13 +117,13 @@ let precharge_error_mv = 1e3*vecmax(errors)
 print precharge_error_mv
 
 * FINAL CODE
-meas tran supply find v(vdd) at=5.94u
-meas tran ready_v find v(ready) at=5.94u
-meas tran b4 find v(t4) at=5.94u
-meas tran b3 find v(t3) at=5.94u
-meas tran b2 find v(t2) at=5.94u
-meas tran b1 find v(t1) at=5.94u
-meas tran b0 find v(t0) at=5.94u
+meas tran supply find v(vdd) at=6.04u
+meas tran ready_v find v(ready) at=6.04u
+meas tran b4 find v(t4) at=6.04u
+meas tran b3 find v(t3) at=6.04u
+meas tran b2 find v(t2) at=6.04u
+meas tran b1 find v(t1) at=6.04u
+meas tran b0 find v(t0) at=6.04u
 let level = supply/2
 let trim = 16*(b4 gt level) + 8*(b3 gt level) + 4*(b2 gt level) + 2*(b1 gt level) + (b0 gt level)
 let ready_seen = ready_v gt level

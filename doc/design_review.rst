@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan and who worked concrete cases by hand. A second reading of the
-plan added case SR1. Each row names the test or run that covers it; where that run belongs
-to a later step, the row says so and the item stands in ``signoff/pending``.
+plan added case SR1. A review of the first whole-loop cut added cases FC1 to FC6. Each row
+names the test or run that covers it; where that run belongs to a later step, the row says
+so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +93,7 @@ to a later step, the row says so and the item stands in ``signoff/pending``.
      - minor
      - The reset pulse must be at least 1.5 times the pump switches' turn-on and within 0.5
        to 1.5 ns at every corner.
-     - ``pfd`` bench, project rows ``pfd_reset_min`` and ``pfd_reset_max`` on every corner;
-       ``pll`` spo_ps
+     - ``pfd`` bench, project row ``pfd_reset`` on every corner; ``pll`` spo_ps
    * - DR11
      - C1 = 120 pF with C2 = 7.5 pF puts the pole 17 times the zero.
      - minor
@@ -108,3 +108,50 @@ to a later step, the row says so and the item stands in ``signoff/pending``.
      - major
      - The VCO bench also runs each corner at both supply ends.
      - project row ``vco_v96_supply`` (vco.v96_v at vdd 1.62 and 1.98 V on every corner)
+   * - FC1
+     - The ``pll`` bench took 40 to 46 CPU-minutes a corner and the whole sign-off about
+       170 CPU-minutes and 46 minutes on 8 cores, so a 2-core machine would come near the
+       120-minute limit once the extracted core is added. The ring also started from its
+       metastable point, so its start depended on round-off.
+     - major
+     - The ring gets a defined start (``.ic`` on one stage) in every bench that runs it. The
+       simulator options of ``pll`` are chosen against a tight run at tt. The extracted core
+       is simulated with its parallel fingers merged into one device each, all of Magic's
+       capacitance kept.
+     - CPU time of every bench, printed by ``.ci/run``; ``make pll-accuracy``
+   * - FC2
+     - After ready the divider's phase wandered 33 to 43 ps rms from one reference cycle to
+       the next although nothing in the run is noisy. This is the integrator's timing error,
+       and it alone made the freq_error_pct figure.
+     - major
+     - ``pll_post`` prints the spread and standard error of spo_ps and the cycle-to-cycle
+       phase step beside the figures, and the accuracy proof compares them with a tight run.
+     - ``pll`` figures spo_spread_ps, spo_stderr_ps and phase_step_rms_ps; ``make
+       pll-accuracy``
+   * - FC3
+     - 3 of 24 seeded ``cal`` runs at ss_cold left 8.7 to 10.7 mV between vcap and dum after
+       precharge. The lvt transmission gate had about 25 kOhm at vcal 0.85 V, -40 C, so it
+       and Ccal made a 28 ns time constant against the 83 ns precharge cycle.
+     - major
+     - The precharge gate is 4 um (NMOS) and 8 um (PMOS).
+     - project row ``precharge_ss_cold`` over 8 seeds and 3 vcal
+   * - FC4
+     - No row held the comparator's offset, although the search's rounding depends on it.
+     - minor
+     - A ``cmp_offset`` bench ramps the input difference in 1 mV steps at common modes 0.6,
+       0.85 and 1.1 V.
+     - project row ``cmp_offset`` (at most 8 mV, 0.1 LSB on Ccal) over 8 seeds on every corner
+   * - FC5
+     - No run showed that the pump's bias and the ring start from a supply ramp.
+     - minor
+     - Start-up benches ramp every supply from 0 in 1 us.
+     - project rows ``startup_icp`` (Icp within 10 % of 50 uA) and ``startup_ring`` (ring
+       running at control 0 V) 2 us after the ramp, on every corner
+   * - FC6
+     - The worst residual after the trim sat at vctrl 0.6 V at ss_cold (-0.70 uA), where the
+       down source runs short of compliance, and the 1 % stretch row was missed there.
+     - minor
+     - The layout keeps the down source's drain and cascode nodes short (nds 57 fF, ndn
+       14 fF extracted). The ``cal`` bench holds its first step, from vcal down to 0.6 V,
+       for 200 ns, because the reading 60 to 100 ns after that step had not settled.
+     - ``cal`` rows mismatch_pct and mismatch_stretch on the extracted core

@@ -15,10 +15,16 @@ def main(folder):
         print(f"cpu_time: {folder} is not a folder", file=sys.stderr)
         return 1
     seconds, runs, longest = defaultdict(float), defaultdict(int), defaultdict(float)
-    for log in sorted(folder.glob("spec/*/*/run.log")):
+    unread = []
+    logs = sorted(folder.glob("spec/*/*/run.log"))
+    if not logs:
+        print(f"cpu_time: no run log under {folder}/spec", file=sys.stderr)
+        return 1
+    for log in logs:
         bench = log.parent.parent.name
         found = ANALYSIS.findall(log.read_text(errors="replace"))
         if not found:
+            unread.append(log)
             continue
         value = max(map(float, found))
         seconds[bench] += value
@@ -27,7 +33,9 @@ def main(folder):
     for bench in sorted(seconds):
         print(f"cpu: bench {bench}: {runs[bench]} runs, {seconds[bench]:.0f} s in all, longest {longest[bench]:.0f} s")
     print(f"cpu: all benches: {sum(seconds.values()):.0f} s")
-    return 0
+    for log in unread:
+        print(f"cpu_time: {log.parent.relative_to(folder)} has no analysis time in its log", file=sys.stderr)
+    return 1 if unread else 0
 
 
 if __name__ == "__main__":

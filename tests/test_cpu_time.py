@@ -1,0 +1,36 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import cpu_time  # noqa: E402
+
+LINE = "Total analysis time (seconds) = {}\n"
+
+
+def make_run(folder, bench, run, text):
+    log = folder / "spec" / bench / run / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_sums_and_longest_by_bench(tmp_path, capsys):
+    make_run(tmp_path, "cal", "tt_1", "start\n" + LINE.format(20.5))
+    make_run(tmp_path, "cal", "tt_2", LINE.format(1.0) + LINE.format(30.0))
+    make_run(tmp_path, "pll", "tt", LINE.format(900))
+    assert cpu_time.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "cpu: bench cal: 2 runs, 50 s in all, longest 30 s" in out
+    assert "cpu: bench pll: 1 runs, 900 s in all, longest 900 s" in out
+    assert "cpu: all benches: 950 s" in out
+
+
+def test_log_without_analysis_time_is_named_and_fails(tmp_path, capsys):
+    make_run(tmp_path, "cal", "tt_1", LINE.format(20))
+    make_run(tmp_path, "pll", "ss_cold", "Timestep too small\n")
+    assert cpu_time.main(tmp_path) == 1
+    assert "pll/ss_cold has no analysis time" in capsys.readouterr().err
+
+
+def test_missing_or_empty_folder_fails(tmp_path):
+    assert cpu_time.main(tmp_path / "absent") == 1
+    assert cpu_time.main(tmp_path) == 1

@@ -22,6 +22,24 @@ figures from `signoff sim` at the corner named.
   spread over corners comes from the lvt PMOS legs' timing against the NMOS legs. Widening the
   PMOS legs to 4 um did not help.
 
+- **Switching charge seven times larger once extracted.** The first extraction of the drawn core
+  left -6.8 fC (tt) to -7.9 fC (ss_cold) of net charge into vctrl each cycle with up and dn
+  pulsing together, against 0.24 and 1.23 fC on the schematic, which would have set a phase
+  offset near 150 ps. The leg gates carry 12 to 14 fF of extracted wiring, and the up legs turned
+  on 170 ps after the down legs at tt because the dum leg's weak 0.42 um turning-off PMOS had to
+  pull that wiring up. Making every weak device stronger made it worse (-12.4 fC at tt), since
+  the out legs then also turned off sooner. Speeding only the up source's turn-on (the dum leg's
+  turning-off PMOS 1 um, its NAND 1.68 um, the out leg's turning-on NMOS 4 um) and the down
+  source's turn-off (the out leg's turning-off NMOS 1 um) gives -0.79, +1.32 and -0.12 fC at
+  tt, ss_cold and ff_hot on the extracted core (`signoff run signoff/cp_core.toml`, cp bench).
+- **Extracted core four times slower to simulate.** Magic's extraction keeps each of the 255
+  PMOS and 19 NMOS array fingers, and the 88 shorted dummies, as devices of their own (448 in
+  all), and a cal run took 103 s of CPU against 41 s for the same netlist with each device's
+  parallel fingers merged. `scripts/merge_fingers.py` merges them after `signoff extract`, and
+  the merged netlist is what every bench simulates (the `extracted` key). It keeps every
+  extracted capacitor, and signoff checks it against the schematic like the layout. Each merged
+  device takes one mismatch draw for its whole area, as the schematic's devices do.
+
 ## Calibration bench
 
 - **Mismatch read 6 to 9 % before and after the trim.** The first cal bench read each source alone
@@ -40,6 +58,14 @@ figures from `signoff sim` at the corner named.
   wrong. The bench takes the level from `v(vdd)`.
 
 ## Comparator
+
+- **Offset bench wrong at ss_cold.** The first cmp_offset bench ramped the input in 1 mV steps at a
+  1 ns step ceiling and read a systematic offset of -14 mV at ss_cold with nominal devices. Every
+  fourth decision near the trip point came out wrong, because ngspice's default trtol of 7 let the
+  step grow across the clock edge. With trtol=1 the nominal offset is within the bench's 1 mV
+  resolution at every corner, and two seeded runs at ss_cold agree with a run at reltol 1e-4 and a
+  20 ps ceiling. A run at a 100 ps ceiling with the default trtol still differed by up to 3 mV at
+  1.1 V common mode, so the ceiling alone is not enough.
 
 - **Hysteresis and a wrong first decision.** A NAND SR latch hung directly on the StrongARM nodes
   loads them according to its state. Isolating inverters and a NOR SR latch removed it.
@@ -63,6 +89,16 @@ figures from `signoff sim` at the corner named.
 - **VCO bench too slow.** A staircase at a 10 ps step limit took over 11 CPU-minutes. A coarse
   staircase finds the bracket and a short fine pass runs on two points either side of V96.
 
+## Start-up
+
+- **Start-up bench stopped at 0.54 us.** With an ideal 10 uA source into ibias, the pin rose far
+  above the low supply while the cascode bias was still off, and the transient stopped with
+  "timestep too small" at a body diode of the ibias diode. The bench's bias source now runs out
+  of compliance 100 mV below its supply, as the mirror that feeds the pin would.
+- **One start-up bench cost 134 s.** The pump core and the ring in one deck took 134 s at tt,
+  against 8 s and 16 s apart, because the ring's edges set the step for every device. They are two
+  benches now.
+
 ## Whole loop
 
 - **pll bench over its CPU budget.** The first pll run at tt did not finish in 40 minutes: with a
@@ -79,7 +115,13 @@ figures from `signoff sim` at the corner named.
   the loop on purpose and the specification's lock is the lock from a discharged filter, so
   lock_us is now judged up to the search's start (6.9 us at ss_cold). The error between release
   and ready is printed on its own as settling_error_pct, and the error after ready stays a row.
-- **Precharge residue in mismatch samples (open).** The nominal runs leave at most 6.8 mV between
-  vcap and dum after a precharge cycle at ss_cold, but three of the 24 seeded runs there leave more
-  than the 8 mV project row, at worst 10.7 mV (vcal 0.85 V, seed 2). The row now runs the seeds
-  too, and stands in the pending list. This is the first attempt at the row.
+- **Precharge residue in mismatch samples.** The nominal runs left at most 6.8 mV between vcap and
+  dum after a precharge cycle at ss_cold, but three of the 24 seeded runs there left more than the
+  8 mV project row, at worst 10.7 mV (vcal 0.85 V, sample 2). A run of that sample that probed
+  vcap, dum, the buffer's output current and the gate's current showed that the replica buffer was
+  not the limit: its output current stayed between 11 and 21 uA, under its 20 uA tail except for a
+  few ns. The lvt transmission gate (1 um NMOS, 2 um PMOS) was, at about 25 kOhm with 0.77 V of
+  gate drive on each half at 0.85 V. With Ccal it made a 28 ns time constant, so the 83 ns precharge
+  cycle left 5 % of a 200 to 600 mV step. The gate is 4 um and 8 um now. The same sample leaves
+  0.63 mV, and all 24 seeded runs at ss_cold leave 0.09 to 0.64 mV (`signoff sim ... cal --corner
+  ss_cold --samples 8`, schematic). Widths of 2 and 4 um left 2.5 mV in the same sample.

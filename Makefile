@@ -55,7 +55,7 @@ signoff: cosim extract
 
 # Block benches at the crossed corners, outside CI
 .PHONY: crossed
-crossed: cosim
+crossed: cosim extract
 	signoff run corners/crossed.toml -j 2 --out $(BUILD)/crossed/run
 
 clean:

@@ -74,8 +74,8 @@ xmt4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * UP DRIVERS
 * Every leg gate has a strong turning-on edge and a weak turning-off edge, so the
 * next leg conducts before the last one opens and the source never collapses.
-xmgoup1 gu_out up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmgoup2 gu_out hcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmgoup1 gu_out up vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ turning-off edge sized so that the net switching charge stays near zero from tt to ss_cold at lock
+xmgoup2 gu_out hcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=0.15 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 xmgoun1 gu_out up gon vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the extracted gate wiring the up legs turned on 170 ps after the down legs at tt, 7 fC net a cycle
 xmgoun2 gon hcb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaup1 au up vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

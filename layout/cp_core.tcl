@@ -56,8 +56,8 @@ set devices {
     xmt3n      nfet 0.42  0.15 1   t3b    t3     vss
     xmt4p      pfet 0.84  0.15 1   t4b    t4     vdd
     xmt4n      nfet 0.42  0.15 1   t4b    t4     vss
-    xmgoup1    pfet 0.42  0.15 1   gu_out up     vdd
-    xmgoup2    pfet 0.42  0.15 1   gu_out hcb    vdd
+    xmgoup1    pfet 0.48  0.15 1   gu_out up     vdd
+    xmgoup2    pfet 0.48  0.15 1   gu_out hcb    vdd
     xmgoun1    nfet 4     0.15 1   gu_out up     gon
     xmgoun2    nfet 2     0.15 1   gon    hcb    vss
     xmaup1     pfet 1.68  0.15 1   au     up     vdd

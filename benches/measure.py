@@ -106,15 +106,52 @@ def lock_time(ends, frequency, target, tolerance, released, until=np.inf):
     return ends[first] - released
 
 
-def phase_offset(ref_edges, div_edges, after):
-    """Mean of (div edge - nearest ref edge) over ref edges after a time; positive when div lags."""
+def phase_errors(ref_edges, div_edges, after):
+    """div edge - nearest ref edge, for every ref edge after a time; positive when div lags."""
     ref_edges = np.asarray(ref_edges, float)
     div_edges = np.asarray(div_edges, float)
     ref_edges = ref_edges[ref_edges > after]
     if ref_edges.size == 0 or div_edges.size == 0:
         raise MeasureError("no edges after the start of the offset window")
     nearest = div_edges[np.abs(div_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
-    return float(np.mean(nearest - ref_edges))
+    return nearest - ref_edges
+
+
+def phase_offset(ref_edges, div_edges, after):
+    """Mean of (div edge - nearest ref edge) over ref edges after a time; positive when div lags."""
+    return float(np.mean(phase_errors(ref_edges, div_edges, after)))
+
+
+# SPREAD
+
+def spread(values, stride=1):
+    """Rms spread of samples about their mean, and the standard error of that mean.
+
+    Every stride-th sample is used for the standard error, so overlapping windows
+    can be thinned to independent ones. Neighbouring samples of a loop are
+    correlated, so the count is cut to n(1 - r)/(1 + r) by their lag-1 correlation r
+    (taken as zero when negative)."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("samples are not a list of numbers")
+    if stride < 1 or values[::stride].size < 3:
+        raise MeasureError(f"fewer than 3 samples at a stride of {stride}")
+    rms = float(np.sqrt(np.mean((values - values.mean()) ** 2)))
+    thinned = values[::stride] - values[::stride].mean()
+    power = np.sum(thinned ** 2)
+    correlation = float(np.sum(thinned[1:] * thinned[:-1]) / power) if power > 0 else 0.0
+    correlation = min(max(correlation, 0.0), 0.999)
+    count = max(thinned.size * (1 - correlation) / (1 + correlation), 1.0)
+    stderr = float(np.sqrt(power / (thinned.size - 1)) / np.sqrt(count))
+    return rms, stderr
+
+
+def step_rms(values):
+    """Rms of the change from one sample to the next."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("fewer than two samples, or a sample is not a number")
+    return float(np.sqrt(np.mean(np.diff(values) ** 2)))
 
 
 def code_at(time, bits, vdd, at):

@@ -37,6 +37,14 @@ def figures(waves, vdd, released):
     if not after.any() or not settling.any():
         raise measure.MeasureError("no whole frequency window after ready, or between release and ready")
     bits = [measure.trace(waves, f"xdut.t{bit}") for bit in range(5)]
+
+    # Spread after ready
+    phase = measure.phase_errors(ref, div, ready[0])
+    phase_spread, phase_stderr = measure.spread(phase)
+    error = (frequency[after] / TARGET_HZ - 1) * 100
+    # The windows overlap, so only every WINDOW_CYCLES-th one counts for the standard error
+    error_spread, error_stderr = measure.spread(error, stride=WINDOW_CYCLES)
+
     return {
         "trim_start": measure.code_at(time, bits, vdd, released + 1e-6),
         "trim": measure.code_at(time, bits, vdd, time[-1]),
@@ -45,8 +53,14 @@ def figures(waves, vdd, released):
         "search_us": search[0] * 1e6,
         "settling_error_pct": float(np.max(np.abs(frequency[settling] / TARGET_HZ - 1)) * 100),
         "freq_error_pct": float(np.max(np.abs(frequency[after] / TARGET_HZ - 1)) * 100),
-        "spo_ps": abs(measure.phase_offset(ref, div, ready[0])) * 1e12,
-        "spo_signed_ps": measure.phase_offset(ref, div, ready[0]) * 1e12,
+        "freq_spread_pct": error_spread,
+        "freq_stderr_pct": error_stderr,
+        "spo_ps": abs(float(np.mean(phase))) * 1e12,
+        "spo_signed_ps": float(np.mean(phase)) * 1e12,
+        "spo_spread_ps": phase_spread * 1e12,
+        "spo_stderr_ps": phase_stderr * 1e12,
+        "phase_step_rms_ps": measure.step_rms(phase) * 1e12,
+        "spo_cycles": phase.size,
         "ready_us": ready[0] * 1e6,
     }
 

@@ -105,6 +105,62 @@ def test_phase_offset_window():
     assert measure.phase_offset(ref, div, 0.8e-6) == pytest.approx(10e-12, abs=1e-15)
 
 
+def test_phase_errors_per_cycle():
+    ref = np.arange(10) / 12e6
+    div = ref + np.where(np.arange(10) % 2, 30e-12, -10e-12)
+    errors = measure.phase_errors(ref, div, 0.5e-6)
+    assert errors == pytest.approx([30e-12, -10e-12, 30e-12], abs=1e-16)
+
+
+def test_phase_errors_rejects_empty():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.arange(10) / 12e6, [], 0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.arange(10) / 12e6, np.arange(10) / 12e6, 1e-3)
+
+
+# SPREAD
+
+def test_spread_alternating():
+    values = 5.0 + 2.0 * (-1.0) ** np.arange(100)
+    rms, stderr = measure.spread(values)
+    assert rms == pytest.approx(2.0)
+    assert stderr == pytest.approx(2.0 * np.sqrt(100 / 99) / 10)
+    assert measure.step_rms(values) == pytest.approx(4.0)
+
+
+def test_spread_correlated_samples_count_less():
+    drift = np.linspace(-1, 1, 100)
+    _, stderr = measure.spread(drift)
+    assert stderr > 5 * np.std(drift, ddof=1) / 10
+
+
+def test_spread_stride():
+    values = np.repeat(2.0 * (-1.0) ** np.arange(20), 8)
+    rms, stderr = measure.spread(values, stride=8)
+    assert rms == pytest.approx(2.0)
+    assert stderr == pytest.approx(2.0 * np.sqrt(20 / 19) / np.sqrt(20))
+
+
+def test_step_rms_sign_and_offset():
+    ramp = 3.0 - 0.5 * np.arange(10)
+    assert measure.step_rms(ramp) == pytest.approx(0.5)
+    assert measure.step_rms(ramp + 100) == pytest.approx(0.5)
+
+
+def test_spread_rejects_bad_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.0, np.nan, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spread(np.arange(10.0), stride=5)
+    with pytest.raises(measure.MeasureError):
+        measure.step_rms([1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_rms([1.0, np.inf, 2.0])
+
+
 # MISMATCH AND CODES
 
 def test_worst_mismatch_both_orders():
@@ -171,6 +227,21 @@ def test_pll_figures_need_hold():
     waves["xdut.hold"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasureError):
         pll_post.figures(waves, VDD, 0.1e-6)
+
+
+def test_pll_figures_spread():
+    waves = loop_waves()
+    time = waves["time"]
+    # Div alternates 15 ps either side of a 25 ps lag, one reference cycle at a time
+    cycle = np.floor((time - 20e-9 + 1 / 48e6) * 12e6)
+    lag = 25e-12 + 15e-12 * (-1.0) ** cycle
+    waves["xdut.div"] = square(time - lag, 1 / 12e6, delay=20e-9)
+    found = pll_post.figures(waves, VDD, 0.1e-6)
+    assert found["spo_ps"] == pytest.approx(25, abs=1)
+    assert found["spo_spread_ps"] == pytest.approx(15, abs=0.5)
+    assert found["phase_step_rms_ps"] == pytest.approx(30, abs=1)
+    assert found["spo_stderr_ps"] == pytest.approx(15 / np.sqrt(found["spo_cycles"]), rel=0.1)
+    assert found["freq_spread_pct"] < 1e-3
 
 
 def test_pll_figures_lead_is_absolute():

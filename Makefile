@@ -7,7 +7,7 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.v
 VLFLAGS := --top-module cal_ctrl_cosim -Wall -Wno-fatal
 
-.PHONY: all cosim test lock signoff clean
+.PHONY: all cosim test lock pll-accuracy pll-accuracy-ci pll-accuracy-tight signoff clean
 
 all: cosim
 
@@ -31,6 +31,18 @@ test: cosim
 # The main job: the whole loop at the typical corner
 lock: cosim
 	signoff sim signoff/sitclk.toml pll --corner tt
+
+# CI's pll options against a tight run at tt (make -j2 runs the two side by side)
+ACCURACY := $(BUILD)/pll-accuracy
+
+pll-accuracy: pll-accuracy-ci pll-accuracy-tight
+	$(PYTHON) scripts/pll_accuracy.py $(ACCURACY)/ci $(ACCURACY)/tight
+
+pll-accuracy-ci: cosim
+	signoff sim signoff/sitclk.toml pll --corner tt --out $(ACCURACY)/ci
+
+pll-accuracy-tight: cosim
+	signoff sim signoff/sitclk.toml pll --corner tt --at reltol_set=1e-4 --at step_ceiling=100p --out $(ACCURACY)/tight
 
 signoff: cosim
 	signoff run signoff/sitclk.toml

@@ -27,15 +27,22 @@ xready_load ready 0 0 vdd_load vdd_load ready_load sky130_fd_sc_hd__inv_1
 xrail_load rail 0 0 vdd_load vdd_load rail_load sky130_fd_sc_hd__inv_1
 
 * SIMULATION
-* Device bypass and KLU cut the run to about a third. The ring's edges still set
-* the step through the truncation error, so the 500 ps ceiling only acts between them.
-* The comparator's output latch has no reset, so it starts low
-.ic v(xdut.xcmp.hold)=0
+* ngspice holds trtol at 1 because of the XSPICE devices. Between the clock's
+* edges the step runs at the ceiling, and the ring's phase error builds up over
+* those steps, so the ceiling is kept at 150 ps to hold the error down.
+* make pll-accuracy checks these options against reltol 1e-4 and 100 ps.
+.param reltol_set=2e-3 step_ceiling=150p
+
+* START
+* The comparator's output latch has no reset, so it starts low. The ring's
+* operating point is its metastable point, so one stage is pinned low to avoid
+* a start that depends on round-off.
+.ic v(xdut.xcmp.hold)=0 v(xdut.xvco.r1)=0
 
 .save v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.vctrl) i(vdd)
 + v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.hold)
-.options bypass=1 klu
-.tran 200p 20u 0 500p
+.options bypass=1 klu reltol={reltol_set}
+.tran 200p 20u 0 {step_ceiling}
 .control
 run
 * Supply current over 40 reference cycles after ready

@@ -5,8 +5,12 @@ vco with divider and clk_out loads, control stepped from 0 to vdd
 .param s0=0 s1=0.5 s2=0.6 s3=0.7 s4=0.8 s5=0.9 s6=1.0 s7=1.1 s8=1.2 s9={vdd}
 
 * SUPPLIES
+* The ring's supply is on from the start, so its operating point is the
+* metastable one. One stage is pinned low there to avoid a start that
+* depends on round-off.
 vsupply vdd 0 pwl(0 0 2n {vdd})
-vsupply_vco vdd_vco 0 pwl(0 0 2n {vdd})
+vsupply_vco vdd_vco 0 {vdd}
+.ic v(xvco.r1)=0
 
 * CONTROL
 * Steps are 70 ns apart after a 120 ns start at s0. The fine pass rewrites s0 and s1.

@@ -95,6 +95,7 @@ From a fresh clone:
 ```
 make lock     # builds cal_ctrl and runs the whole loop at the typical corner, printing its figures
 make test     # builds everything from source and runs the tests of the measurement code
+make -j2 pll-accuracy  # the pll bench at tt at CI's options and at tight ones, side by side
 ```
 
 `make signoff` runs the whole sign-off (`signoff run signoff/sitclk.toml`), which CI runs through

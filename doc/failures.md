@@ -68,9 +68,16 @@ figures from `signoff sim` at the corner named.
 - **pll bench over its CPU budget.** The first pll run at tt did not finish in 40 minutes: with a
   50 ps step ceiling the whole loop took 262 s of CPU for each microsecond (3.4 ms an iteration,
   most of it device evaluation of about 400 transistors). Device bypass, KLU and a 500 ps ceiling
-  between the ring's edges brought the 20 us run to 2363 s at tt (39 minutes), still over the
-  15 minute budget. It is kept, because the run length is set by the product's lock wait and the
-  whole loop must be transistors.
+  between the ring's edges brought the 20 us run to 2363 s at tt (39 minutes). ngspice holds
+  trtol at 1 in a deck with XSPICE devices, and every option that loosens the truncation test on
+  its own (xtrtol 2, chgtol, reltol 5e-3) lets the divider's phase wander by 47 to 173 ps rms from
+  one reference cycle to the next. A 150 ps ceiling in place of 500 ps cuts that wander and a
+  quarter of the rejected steps, which pays for reltol 2e-3. The run now takes 2118 s at tt and
+  1982 s at ss_cold, still over the 20 minute budget. It is kept, because the run length is set
+  by the product's lock wait and the whole loop must be transistors.
+- **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
+  changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
+  benches now pin one stage low by `.ic` at the start.
 - **cal bench over its CPU budget.** A cal run took 99 s at ss_cold with a 200 ps ceiling. Bypass,
   KLU and a 1 ns ceiling give 26 s, with mismatch figures within 0.15 % of the slower run.
 - **lock_us read 13.9 us at ss_cold.** The first lock measure asked every 8-cycle window up to the

@@ -74,11 +74,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 From a fresh clone:
 
 ```
-make lock           # builds cal_ctrl and the extracted core, runs the whole loop at tt
-make test           # builds cal_ctrl and runs the tests of the measurement code and scripts
-make extract        # draws cp_core, extracts it through signoff and merges its fingers
-make crossed        # the block benches at the crossed corners (about 7 minutes on 2 cores)
-make pll-accuracy   # the pll bench at tt at CI's options and at a tight tolerance
+make lock             # builds cal_ctrl and the extracted core, runs the whole loop at tt
+make test             # builds cal_ctrl and runs the tests of the measurement code and scripts
+make extract          # draws cp_core, extracts it through signoff and merges its fingers
+make crossed          # the block benches at the crossed corners (about 7 minutes on 2 cores)
+make -j2 pll-accuracy # the pll bench at tt at CI's options and at tight ones, side by side
 ```
 
 `make lock` prints nothing until its run ends, @@LOCKTIME@@. `make signoff` runs the whole

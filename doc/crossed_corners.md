@@ -16,18 +16,16 @@ with the specification's limits and those of the project's own rows. It is kept 
 would come along. CI does not run it. `make crossed` does.
 
 The devices are nominal. The seeded mismatch runs of the calibration and comparator offset rows
-stay at the three locked corners. The whole loop (pll) is not run here, because it takes about 40
+stay at the three locked corners. The whole loop (pll) is not run here, because it takes about 35
 CPU-minutes a corner, and the loop model does not exist yet, so the loop's phase margin, spur and
 jitter at these corners are not known.
 
 ## Run
 
 The table's figures are from one run, `make crossed` (`signoff run corners/crossed.toml -j 2
---out build/crossed/run`), of the working tree over commit a1ec2ba. That tree carried two changes
-to cp_core (the precharge gate widened to 4 um and 8 um, and the schematic's wire loads removed now
-that the core is drawn) and the new comparator offset and start-up benches. Every figure is from
-the schematic netlists in ngspice, cp_core included. The run ended SIGNOFF PASS and took
-7.2 minutes on 2 cores.
+--out build/crossed/run`), of commit 341d3f0. cp_core is its merged extraction, as in sign-off
+(the configuration names it as cp_core's `extracted` netlist), and every other block is its
+schematic. The run ended SIGNOFF PASS.
 
 ## Results
 
@@ -39,42 +37,36 @@ Where a bench runs at three calibration voltages, the worst of the three is give
 | vco | divides by 8 at fmax | 1 | 1 | 1 | 1 | 1 | met |
 | vco | Kvco at V96 (MHz/V) | reported | 207 | 215 | 229 | 175 | |
 | vco | fmax, vctrl = vdd (MHz) | reported | 288 | 287 | 226 | 293 | |
-| cp | up current at 0.85 V (uA) | 45 to 55 | 49.99 | 49.96 | 49.86 | 50.04 | met |
-| cp | down current at 0.85 V (uA) | 45 to 55 | 50.47 | 49.79 | 50.46 | 49.75 | met |
-| cp | net switching charge (fC) | reported | 0.99 | 0.59 | 1.24 | 1.18 | |
-| buffer | phase margin (deg) | at least 60 | 89.6 | 88.9 | 89.5 | 89.2 | met |
+| cp | up current at 0.85 V (uA) | 45 to 55 | 50.00 | 49.96 | 49.87 | 50.04 | met |
+| cp | down current at 0.85 V (uA) | 45 to 55 | 50.47 | 49.79 | 50.45 | 49.75 | met |
+| cp | net switching charge at 0.85 V (fC) | reported | -2.88 | -0.66 | -0.13 | -0.82 | |
+| buffer | phase margin (deg) | at least 60 | 88.2 | 86.9 | 87.7 | 87.7 | met |
 | pfd | reset pulse (ns) | 0.5 to 1.5 | 1.015 | 0.728 | 0.880 | 0.971 | met |
-| pfd | dead zone (ps) | reported | 0 | 0 | 0 | 0 | |
 | comparator | every ±2 mV decision right | reported | yes | yes | yes | yes | |
 | comparator | decision time (ns) | reported | 8.29 | 2.07 | 8.99 | 1.96 | |
 | cmp_offset | offset, nominal (mV) | at most 8 | 0.26 | 0.26 | 0.26 | 0.26 | met |
-| cal | mismatch after calibration (%) | at most 2 | 0.83 at 0.85 V | 0.77 at 0.6 V | 1.43 at 1.1 V | 0.74 at 0.6 V | met |
-| cal | mismatch before calibration (%) | reported | 1.76 at 0.85 V | 0.94 at 0.6 V | 2.34 at 1.1 V | 0.97 at 0.6 V | |
-| cal | final trim code | reported | 18 | 16 | 18 | 16 | |
-| cal | precharge residue (mV) | at most 8 | 0.056 at 1.1 V | 0.075 at 0.85 V | 0.19 at 0.85 V | 0.16 at 1.1 V | met |
-| startup_cp | Icp error after a supply ramp (%) | at most 10 | 0.95 | 0.54 | 1.05 | 0.37 | met |
+| cal | mismatch after calibration (%) | at most 2 | 1.21 at 0.6 V | 1.46 at 0.6 V | 1.49 at 0.6 V | 1.56 at 0.6 V | met |
+| cal | mismatch before calibration (%) | reported | 1.16 at 1.1 V | 0.98 at 0.6 V | 1.33 at 1.1 V | 1.18 at 0.6 V | |
+| cal | final trim code | reported | 18 | 16 | 19 | 16 | |
+| cal | precharge residue (mV) | at most 8 | 0.054 at 1.1 V | 0.087 at 0.85 V | 0.16 at 0.85 V | 0.20 at 1.1 V | met |
+| startup_cp | Icp error after a supply ramp (%) | at most 10 | 1.13 | 0.57 | 1.13 | 0.30 | met |
 | startup_vco | ring at vctrl = 0 after a supply ramp (MHz) | at least 10 | 37.1 | 48.6 | 37.2 | 37.0 | met |
 | filter | impedance at 12 MHz (dB re 1 Ohm) | reported | 62.9 | 64.6 | 64.5 | 63.0 | |
 
 ## Notes
 
-- Every row is met at every crossed corner, and no block was changed.
+- Every row is met at every crossed corner, and no block was changed for them.
 - The supply crossings of the VCO repeat what the project row on V96 at both supply ends already
   holds on the locked corners. ff_hot_low gives the same 0.730 V as ff_hot at 1.62 V.
 - The passives crossings move the VCO most. Low resistors at ss raise Kvco to 229 MHz/V and lower
   fmax to 226 MHz, while high resistors at ff lower Kvco to 175 MHz/V. Both stay inside the
   architecture's budget of 150 to 250 MHz/V.
-- The smallest margin is the mismatch after calibration at ss_cold_rc_low, vcal 1.1 V (1.43 %
-  against 2 %). Its worst reading is at vctrl 0.6 V, 60 to 100 ns after both sources turn on and
-  vctrl steps down from vcal. The reading has not settled by then. A copy of the cal bench (kept in
-  `build/` only) that moves vctrl to 0.6 V 60 ns before turn-on and holds it for 200 ns after reads
-  0.99 % at 60 to 100 ns and 0.37 % at 160 to 200 ns after turn-on, and the cp bench's DC sweep at this corner moves the mismatch by only
-  0.10 % over 0.6 to 1.1 V. The figure is therefore pessimistic rather than a loss in the pump. For
-  comparison, `signoff sim signoff/sitclk.toml cal --corner ss_cold --at vcal=1.1 --samples 0
-  --schematic` on the same tree gives 0.97 % with the same worst step. Seeded runs would add to the
-  figure, and this is the corner to seed first if the crossings ever get a mismatch run.
+- The smallest margin is the mismatch after calibration, 1.56 % against 2 % at ff_hot_rc_high,
+  and its worst reading is at vctrl 0.6 V at every crossing. The whole loop is not run at the
+  crossings, so the net switching charge (-2.88 fC at ss_cold_high, at 0.85 V) is not turned into
+  a phase offset here.
 - The comparator offset bench resolves 1 mV. The nominal offset is inside one step at every
   corner, and all four print the same value.
-- The configuration lists precharge_error_mv in the cal bench's `as_printed`. Its values now sit
-  far below the 8 mV limit, and without that key signoff takes them for a figure that lost its unit
-  prefix and leaves the row unmeasured.
+- The cal bench lists precharge_error_mv in `as_printed`. Its values sit far below the 8 mV
+  limit, and without that key signoff takes them for a figure that lost its unit prefix and leaves
+  the row unmeasured.

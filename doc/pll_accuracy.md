@@ -18,7 +18,8 @@ which runs both into `build/pll-accuracy/` and fails unless CI's options hold th
 - phase_step_rms_ps at most 43 ps
 
 Every figure in this note is a schematic figure from `signoff sim signoff/sitclk.toml pll` at the
-corner and options named. CPU times are "Total analysis time" from each run's log, taken on a
+corner and options named, from runs made before cp_core was drawn. Sign-off now simulates the
+extracted core at the same options, and its pll figures are in the README. CPU times are "Total analysis time" from each run's log, taken on a
 shared 8-core machine.
 
 ## Timeline

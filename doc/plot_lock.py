@@ -19,7 +19,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="pll.raw of one run")
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--title", default="pll bench, tt, schematic")
+    parser.add_argument("--title", default="pll bench, tt, cp_core extracted")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "lock_tt.png"))
     args = parser.parse_args(argv)
 

@@ -33,7 +33,55 @@ simulated as schematics.
 
 ## Results
 
-@@RESULTS@@
+Figures from the CI run of this commit (`.ci/run` on a fresh clone, which runs `signoff run` on
+`signoff/sitclk.toml` and `signoff/cp_core.toml`). cp_core is drawn, and every bench simulates its
+merged extraction (marked extracted). Every other block is its schematic, and the loop model does
+not exist yet. `signoff/sitclk.toml` ends SIGNOFF OPEN, and everything it does not meet is listed in
+`signoff/pending`. `signoff/cp_core.toml` ends SIGNOFF PASS.
+
+| Row | Limit | Worst | Where | Range over runs | Status |
+|---|---|---|---|---|---|
+| lock_typical: lock from a discharged filter, tt | at most 10 us | 5.59 us | tt | | met, extracted cp_core |
+| lock_us: lock from a discharged filter | at most 10 us | 6.84 us | ss_cold | 4.50 to 6.84 | met, extracted cp_core |
+| freq_error_pct: output error over 8 reference cycles after ready | at most 0.05 % | 0.0103 % | ss_cold | 0.0056 to 0.0103 | met, extracted cp_core |
+| spo_ps: static phase offset after ready | at most 50 ps | 34.9 ps | ss_cold | 15.9 to 34.9 | met, extracted cp_core |
+| idd_ma: supply current, bias excluded | at most 0.9 mA | 0.190 mA | tt | | met, extracted cp_core |
+| vco_v96: control voltage for 96 MHz | 0.6 to 1.1 V | 0.966 V | ss_cold | 0.780 to 0.966 | met, schematic |
+| buffer_pm: replica buffer phase margin | at least 60 deg | 86.6 deg | ff_hot | 86.6 to 88.6 | met, extracted |
+| mismatch_pct: after calibration, 0.6 to 1.1 V, 8 seeds, vcal 0.6/0.85/1.1 V | at most 2 % | 1.71 % | tt and ff_hot, vcal 0.6 | 0.14 to 1.71 | met, extracted |
+| mismatch_before_pct: the same, trim at mid-scale | reported | 3.32 % | ff_hot, vcal 0.6 | 0.09 to 3.32 | extracted |
+| mismatch_stretch | at most 1 % (stretch) | 1.71 % | tt and ff_hot, vcal 0.6 | 25 of 72 runs over | missed, stretch |
+| core_area: cp_core | reported | 39,896 um2 | | | extracted layout |
+| spur_dbc, spur_stretch, pm_deg, jitter_ps, ripple_agreement | see the specification | | | | not measured: no model yet (pending) |
+| logic_failures, flow_violations, flow_slack_slow, flow_slack_fast | see the specification | | | | not measured: no logic bench or flow yet (pending) |
+| precharge_ss_cold (project): vcap - dum after precharge, 8 seeds | at most 8 mV | 0.63 mV | ss_cold, vcal 0.85 | 0.07 to 0.63 | met, extracted |
+| cmp_offset (project): comparator offset at 0.6, 0.85, 1.1 V, 8 seeds | at most 8 mV | 6.74 mV | tt and ss_cold | 1.74 to 6.74 | met, schematic |
+| startup_icp (project): Icp error 2 us after a 1 us supply ramp | at most 10 % | 1.10 % | ss_cold | 0.41 to 1.10 | met, extracted |
+| startup_ring (project): ring at control 0 V after the same ramp | at least 10 MHz | 29.4 MHz | ss_cold | 29.4 to 47.7 | met, schematic |
+| vco_divides_at_fmax (project) | 1 | 1 | every corner | | met, schematic |
+| vco_v96_supply (project): V96 at 1.62 and 1.98 V on every corner | 0.6 to 1.1 V | 0.730 V | ff_hot, 1.62 V | 0.730 to 0.966 | met, schematic |
+| pfd_reset (project): reset pulse width | 0.5 to 1.5 ns | 0.656 ns | ff_hot | 0.656 to 1.19 | met, schematic |
+| icp_up, icp_dn (cp_core.toml): Icp at 0.85 V, code 16 | 47.5 to 52.5 uA | 49.75 uA (dn, ff_hot) | | | met, extracted |
+
+The pll bench at each corner, from the same run. The spread is the rms of the per-cycle phase
+error over the 45 cycles after ready, and its standard error is given beside the offset. The
+phase step is the rms change from one cycle to the next, which is the integrator's error (a tight
+run at tt gives 0.93 ps, as the note on the pll bench's accuracy records).
+
+| Corner | Lock (us) | Trim, start to end | vctrl at lock (V) | Offset (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.59 | 16 to 17 | 0.826 | +15.9 | 10.0, 1.6 | 13.8 | 0.0056 | 3369 |
+| ss_cold | 6.84 | 16 to 19 | 0.967 | -34.9 | 22.6, 3.9 | 29.7 | 0.0103 | 3265 |
+| ff_hot | 4.50 | 16 to 16 | 0.781 | -18.6 | 9.5, 1.6 | 12.6 | 0.0062 | 3434 |
+
+Both planted faults were caught in the same run: the shortened PFD reset
+(`tests/faults/pfd_short_reset.patch`) by the pfd_reset row, and a DAC finger wired to the wrong
+net (`tests/faults/dac_lsb_wrong_net.patch`) by LVS in `signoff/cp_core.toml`.
+
+CPU time, as `.ci/run` printed it: pll 3265 to 3434 s a corner, against a budget of 20 minutes;
+cal 4449 s over its 72 runs; 258 CPU-minutes of benches in all and 59 minutes on 8 cores, against
+100 CPU-minutes and 30 minutes. The budget is missed (Design failures, Whole loop). Three other
+pll runs shared the machine for the first 35 minutes of that run, so these times read high.
 
 ## Stability and start-up
 
@@ -81,6 +129,6 @@ make crossed          # the block benches at the crossed corners (about 7 minute
 make -j2 pll-accuracy # the pll bench at tt at CI's options and at tight ones, side by side
 ```
 
-`make lock` prints nothing until its run ends, @@LOCKTIME@@. `make signoff` runs the whole
+`make lock` prints nothing until its run ends, which takes about 55 CPU-minutes on the extracted core. `make signoff` runs the whole
 sign-off of the loop (`signoff run signoff/sitclk.toml`). CI runs `.ci/run`, which builds
 everything, runs `make test`, and then `signoff run` on each configuration in `signoff/`.

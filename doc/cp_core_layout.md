@@ -84,22 +84,23 @@ the schematic's devices do.
 
 ## Sign-off
 
-`signoff run signoff/cp_core.toml -j 2 --out build/layout-run/full` ends SIGNOFF PASS. The
-extraction is capacitance only.
+In the CI run of this commit `signoff run signoff/cp_core.toml` ends SIGNOFF PASS. The extraction
+is capacitance only.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the KLayout deck or in Magic's full rules |
-| LVS | 92 devices and 18 ports match in netgen |
-| Extraction | 3912 fF of wiring capacitance, area 39,896 um2 |
+| LVS | the merged netlist matches the schematic (90 MOSFETs, 3 MIM capacitors, 18 ports) |
+| Extraction | 3913 fF of wiring capacitance, area 39,896 um2 |
 | Planted fault `dac_lsb_wrong_net` | caught by LVS |
 
 | Row, extracted layout | Limit (uA) | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| icp_up: up current at vctrl 0.85 V, code 16 | 47.5 to 52.5 | 49.98 | 49.84 | 50.06 |
-| icp_dn: down current at vctrl 0.85 V, code 16 | 47.5 to 52.5 | 50.19 | 50.25 | 49.90 |
+| icp_up: up current at vctrl 0.85 V, code 16 | 47.5 to 52.5 | 49.98 | 49.87 | 50.04 |
+| icp_dn: down current at vctrl 0.85 V, code 16 | 47.5 to 52.5 | 50.19 | 50.45 | 49.75 |
 
-The extracted netlist replaces the wire loads that the schematic used to carry. From the same run:
+The extracted netlist replaces the wire loads that the schematic used to carry. Extracted with
+the first floorplan's final drivers (0.42 um turning-off devices), the nets carried:
 
 | Net | Former wire load (fF) | Extracted (fF) |
 |---|---|---|
@@ -113,55 +114,28 @@ The extracted netlist replaces the wire loads that the schematic used to carry. 
 | ibias | 40 | 63 |
 
 The nus, vbp and dum figures are dominated by the array's tracks and the capacitors' metal4 plate
-leads. nds, the down cascode's source, carries 53 fF, and each leg gate 12 to 14 fF.
+leads. nds, the down cascode's source, carries 53 fF, and each leg gate 12 to 14 fF. The vcap
+wiring adds 9 % to Ccal, so the calibration step is about 9 % smaller than planned.
 
 ## In the loop
 
-The extracted core stands in for the schematic in every bench of `signoff/sitclk.toml`. The cp
-bench at vctrl 0.85 V, from `signoff sim signoff/sitclk.toml cp --corner C --out
-build/layout-run/cp_C`, and the same command with `--schematic` (the schematic now carries no wire
-loads):
+The extracted core stands in for the schematic in every bench of `signoff/sitclk.toml`. Its first
+extraction left 6.8 fC (tt) to 7.9 fC (ss_cold) of net switching charge each cycle, because the
+drivers' weak turning-off devices had been sized without the 12 to 14 fF of leg-gate wiring. The
+drivers were resized for the extracted core (Design failures, Charge pump core), and the CI run
+of this commit gives:
 
-| Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted |
-|---|---|---|---|---|
-| icp_up_ua | 49.98 | 49.98 | 49.86 | 49.84 |
-| icp_dn_ua | 50.19 | 50.19 | 50.46 | 50.25 |
-| up_headroom_v | 0.343 | 0.343 | 0.343 | 0.343 |
-| dn_headroom_v | 0.294 | 0.295 | 0.266 | 0.266 |
-| ton_up_ps | 142 | 447 | 252 | 679 |
-| ton_dn_ps | 107 | 280 | 151 | 439 |
-| qnet_fc | 0.24 | 6.83 | 1.23 | 7.73 |
-
-The currents and the headroom of both stacks are unchanged, including the down stack's compliance
-at ss_cold.
-
-The cal bench, from `signoff sim signoff/sitclk.toml cal --corner C --out build/layout-run/cal_C`
-and the same command with `--schematic`, runs 24 times a corner (vcal 0.6, 0.85 and 1.1 V, 8 seeds
-each). The table gives the worst run and the range of the trim code:
-
-| Figure | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted |
-|---|---|---|---|---|
-| mismatch_pct (limit 2) | 1.05 | 1.63 | 1.03 | 1.77 |
-| mismatch_before_pct | 3.70 | 2.33 | 5.03 | 2.87 |
-| precharge_error_mv (limit 8) | 0.10 | 0.09 | 0.61 | 0.59 |
-| trim | 15 to 23 | 14 to 20 | 16 to 26 | 14 to 22 |
-
-The schematic draws one mismatch for a whole device and the extracted core one for every finger,
-so the runs cannot be compared seed by seed, and the spread before the trim is smaller in the
-extracted core. After the trim the extracted core is worse by 0.6 to 0.7 %, which leaves 0.23 % of
-margin at ss_cold.
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| net switching charge, 1 ns pulses at 0.85 V (fC, cp bench) | -1.75 | -0.16 | -0.77 |
+| DAC LSB (uA, cp bench) | 0.248 | 0.238 | 0.254 |
+| static phase offset, whole loop (ps, pll bench) | +15.9 | -34.9 | -18.6 |
+| worst mismatch after the trim over 24 runs (%, cal bench) | 1.71 | 1.53 | 1.71 |
+| worst precharge residue over 24 runs (mV, cal bench) | 0.09 | 0.63 | 0.08 |
 
 ## Open points
 
-- The switching charge is not met in the extracted core. Each source turns on about three times
-  more slowly than in the schematic, and the up source more slowly than the down source, so each reference
-  cycle leaves 6.8 fC (tt) to 7.7 fC (ss_cold) against the 1 fC that the plan allows for a 20 ps
-  static phase offset. The delay sits in the drivers' weak turning-off edges, which were sized
-  without wiring: a 0.42 um device now charges 12 to 14 fF of leg-gate wiring on top of the leg's
-  own gate. Stronger turning-off devices, or a compact hand-drawn driver cell next to each leg
-  group, are the two ways out. The whole-loop figure (spo_ps) has not been run on the extracted
-  core yet.
-- The extracted core holds 448 MOSFETs against 90 in the schematic, because every 1 um finger and
-  every one of the 88 dummies is its own device. Benches that simulate the whole loop will take
-  longer in proportion.
-- The vcap wiring adds 9 % to Ccal, so the calibration step is about 9 % smaller than planned.
+- The net switching charge at tt (1.75 fC) is over the 1 fC of the plan, though the static phase
+  offset meets its row at every corner.
+- The whole loop takes about 55 CPU-minutes a corner on the extracted core (Design failures,
+  Whole loop).

@@ -6,9 +6,10 @@ second-order filter, a five-stage current-starved ring VCO and a ripple divide-b
 pump trims its own up/down balance with a 5-bit DAC, which keeps the control ripple and the static
 phase offset low over the control range.
 
-Every figure below comes from the schematic netlists, run in ngspice by `signoff run` in CI at the
-corners named. No block is drawn yet, so nothing here is extracted. Figures that the loop model
-will give (spur, phase margin, jitter) are not available yet and are listed under Open items.
+Every figure below comes from ngspice, run by `signoff run` in CI at the corners named. The pump
+core (cp_core) is drawn and its extraction is simulated, and every other block is its schematic.
+Figures that the loop model will give (spur, phase margin, jitter) are not available yet and are
+listed under Open items.
 
 ## Operation
 
@@ -54,57 +55,67 @@ detector's pulses. cmp_clk rises half a cycle after cal falls.
 
 ## Performance
 
-Schematic figures from the CI run of this commit (pll bench, whole loop in transistors with
-cal_ctrl co-simulated, 20 us from rstn at 0.1 us).
+Figures from the CI run of this commit (pll bench: the whole loop in transistors with cal_ctrl
+co-simulated, 20 us from rstn at 0.1 us, cp_core extracted).
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| lock time from a discharged filter, within 0.05 % over 8 reference cycles | 5.34 | 6.92 | 4.67 | at most 10 | us |
-| frequency error after ready, worst 8-cycle window | 0.018 | 0.027 | 0.008 | at most 0.05 | % |
-| static phase offset after ready (div after ref) | +10.2 | +23.0 | -15.2 | at most 50 (absolute) | ps |
-| trim code after the search (16 at reset) | 17 | 18 | 16 | | |
-| control voltage at lock | 0.827 | 0.966 | 0.783 | 0.6 to 1.1 | V |
-| supply current, bias excluded | 0.187 | | | at most 0.9 at tt | mA |
+| lock time from a discharged filter, within 0.05 % over 8 reference cycles | 5.59 | 6.84 | 4.50 | at most 10 | us |
+| frequency error after ready, worst 8-cycle window | 0.0056 | 0.0103 | 0.0062 | at most 0.05 | % |
+| static phase offset after ready (positive: div after ref) | +15.9 | -34.9 | -18.6 | at most 50 (absolute) | ps |
+| standard error of that offset, over 45 cycles | 1.6 | 3.9 | 1.6 | | ps |
+| trim code after the search (16 at reset) | 17 | 19 | 16 | | |
+| control voltage at lock | 0.826 | 0.967 | 0.781 | 0.6 to 1.1 | V |
+| supply current, bias excluded | 0.190 | | | at most 0.9 at tt | mA |
+
+The frequency error and most of the offset's spread are the simulator's timing error, not jitter.
+A run at reltol 1e-4 and a 100 ps step ceiling at tt (on the schematic) gives a frequency error of
+0.0007 % and a cycle-to-cycle phase step of 0.93 ps.
 
 Pump mismatch after calibration, over control 0.6 to 1.1 V with the trim held at vcal 0.6, 0.85 or
-1.1 V, is at most 1.37 % over the three corners and 8 mismatch seeds (cal bench, 72 runs, limit 2 %,
-stretch 1 %). Before calibration, at mid-scale, it reaches 5.71 %.
-
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
-1.98 V, 85 C, low R and C).
+1.1 V, is at most 1.71 % over the three corners and 8 mismatch seeds (cal bench on the extracted
+core, 72 runs, limit 2 %). 25 of the 72 runs are over the 1 % stretch row. Before calibration, at
+mid-scale, it reaches 3.32 %. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
+and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 ## Blocks
 
-Schematic figures from block benches. Figures at the three corners are from the CI run of this
-commit; the pump and comparator figures come from their own benches (`cp`, `comparator`), which
-no row uses, run with `signoff sim` while designing.
+Figures at the three corners from the CI run of this commit. The cp figures come from `signoff run
+signoff/cp_core.toml` in the same run, and the offset from the cmp_offset bench.
 
 | Block | Contents | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | vco | lvt V-to-I with res_high_po degeneration, supply-tracking bleed, five starved stages | V96 (V) | 0.825 | 0.966 | 0.780 |
 | | | Kvco (MHz/V) | 209 | 202 | 191 |
 | | | top frequency, vctrl = vdd (MHz) | 288 | 197 | 344 |
+| | | ring at vctrl = 0, 2 us after a 1 us supply ramp (MHz) | 42.7 | 29.4 | 47.7 |
 | divider | three dfrbp_1 toggle stages | divides by 8 at the top frequency | yes | yes | yes |
 | pfd | two dfrtp_1, RC reset delay into an lvt threshold inverter | reset pulse (ns) | 0.87 | 1.19 | 0.66 |
-| cp_core | cascoded 46 uA up source with 5-bit DAC, 50 uA down source, three steering legs each | Iup / Idn at 0.85 V, code 16 (uA) | 50.0 / 50.2 | 49.9 / 50.5 | 50.0 / 49.8 |
-| | | DAC LSB (uA) | 0.248 | 0.237 | 0.254 |
-| | | net switching charge, 1 ns pulses (fC) | -0.71 | -1.90 | +0.80 |
-| replica buffer | five-transistor OTA, 20 uA tail, 2 pF on dum | phase margin as a follower (deg) | 89.2 | 90.0 | 88.6 |
-| comparator | StrongARM, lvt 12/1 input pair, kickback cancellation, NOR SR latch | decision time, 2 mV (ns) | 3.3 | 9.0 | 2.0 |
-| | | kickback on 1 pF (mV) | 2.7 | 2.8 | 4.5 |
+| cp_core (extracted) | cascoded 46 uA up source with 5-bit DAC, 50 uA down source, three steering legs each | Iup / Idn at 0.85 V, code 16 (uA) | 50.0 / 50.2 | 49.9 / 50.5 | 50.0 / 49.8 |
+| | | net switching charge, 1 ns pulses at 0.85 V (fC) | -1.75 | -0.16 | -0.77 |
+| | | worst Icp error 2 us after a 1 us supply ramp (%) | 0.50 | 1.10 | 0.41 |
+| replica buffer (extracted) | five-transistor OTA, 20 uA tail, 2 pF on dum | phase margin as a follower (deg) | 87.5 | 88.6 | 86.6 |
+| comparator | StrongARM, lvt 12/1 input pair, kickback cancellation, NOR SR latch | worst offset over 8 seeds, 0.6 to 1.1 V common mode (mV) | 6.74 | 6.74 | 5.74 |
 | loop_filter | 5.3 kOhm res_high_po, 120 pF and 8 pF cap_mim_m3_1 | zero, pole (plan) | 250 kHz, 4 MHz | | |
+
+The core is drawn in Magic from the kit's device generators (see the note cp_core layout) and
+covers 39,896 um2.
+
+![cp_core layout](cp_core_layout.png)
 
 ## Lock transient
 
 ![Lock and calibration at tt](lock_tt.png)
 
-The plot is drawn by `doc/plot_lock.py` from the raw file of the pll bench at tt. The control
-voltage rises from zero, the loop settles near 0.83 V within about 5.5 us, and the search between
-10.7 and 13.2 us leaves the frequency inside the 0.05 % band.
+The plot is drawn by `doc/plot_lock.py` from the raw file of the pll bench at tt in the CI run of
+this commit (cp_core extracted). The control voltage rises from zero, the loop settles near 0.83 V
+within about 5.6 us, and the search between 10.7 and 13.2 us leaves the frequency inside the
+0.05 % band.
 
 ## Open items
 
 - The loop model, and with it the spur, phase margin, jitter and ripple agreement rows.
-- The layout of cp_core and its extraction. Until then the mismatch rows are held on the
-  schematic.
 - The calibration logic's own bench and its stock flow.
+- The whole-loop bench takes about 55 CPU-minutes a corner on the extracted core, over its budget
+  of 20.
+- The net switching charge is 1.75 fC at tt, over the 1 fC of the plan.

@@ -32,6 +32,11 @@ figures from `signoff sim` at the corner named.
   turning-off PMOS 1 um, its NAND 1.68 um, the out leg's turning-on NMOS 4 um) and the down
   source's turn-off (the out leg's turning-off NMOS 1 um) gives -0.79, +1.32 and -0.12 fC at
   tt, ss_cold and ff_hot on the extracted core (`signoff run signoff/cp_core.toml`, cp bench).
+- **Phase offset of 63 ps at ss_cold.** With those drivers a whole-loop run at ss_cold still gave
+  -63 ps, because the cp bench reads the charge at 0.85 V while the loop locks at 0.97 V there,
+  where the up legs turn off later (+2.5 fC at 0.97 V). The out leg's turning-off PMOS is 0.48 um
+  now, which moves ss_cold most. The CI run of this commit gives 15.9, 34.9 and 18.6 ps at tt,
+  ss_cold and ff_hot, with -1.75, -0.16 and -0.77 fC in the cp bench at 0.85 V.
 - **Extracted core four times slower to simulate.** Magic's extraction keeps each of the 255
   PMOS and 19 NMOS array fingers, and the 88 shorted dummies, as devices of their own (448 in
   all), and a cal run took 103 s of CPU against 41 s for the same netlist with each device's
@@ -109,8 +114,15 @@ figures from `signoff sim` at the corner named.
   its own (xtrtol 2, chgtol, reltol 5e-3) lets the divider's phase wander by 47 to 173 ps rms from
   one reference cycle to the next. A 150 ps ceiling in place of 500 ps cuts that wander and a
   quarter of the rejected steps, which pays for reltol 2e-3. The run now takes 2118 s at tt and
-  1982 s at ss_cold, still over the 20 minute budget. It is kept, because the run length is set
-  by the product's lock wait and the whole loop must be transistors.
+  1982 s at ss_cold on the schematic, still over the 20 minute budget. It is kept, because the
+  run length is set by the product's lock wait and the whole loop must be transistors.
+- **pll bench slower on the extracted core (open).** With cp_core's merged extraction (1035
+  capacitors) the same options took 3265 to 3434 s a corner in the CI run of this commit, and the
+  whole sign-off took 258 CPU-minutes of benches and 59 minutes on 8 cores, against 20 minutes a
+  corner, 100 CPU-minutes and 30 minutes. Three extra pll runs shared the machine for the first 35
+  minutes of that run, so its times read high, but no run on a quiet machine has been made. The
+  budget is missed. A shorter SETTLE (about 8 %) is not tried yet, because it needs a tight run
+  at ss_cold first.
 - **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
   changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
   benches now pin one stage low by `.ic` at the start.

@@ -151,7 +151,8 @@ so and the item stands in ``signoff/pending``.
      - The worst residual after the trim sat at vctrl 0.6 V at ss_cold (-0.70 uA), where the
        down source runs short of compliance, and the 1 % stretch row was missed there.
      - minor
-     - The layout keeps the down source's drain and cascode nodes short (nds 57 fF, ndn
-       14 fF extracted). The ``cal`` bench holds its first step, from vcal down to 0.6 V,
+     - The layout keeps the down source's drain and cascode nodes short (nds 53 fF, ndn
+       13 fF extracted). The ``cal`` bench holds its first step, from vcal down to 0.6 V,
        for 200 ns, because the reading 60 to 100 ns after that step had not settled.
-     - ``cal`` rows mismatch_pct and mismatch_stretch on the extracted core
+     - ``cal`` rows mismatch_pct and mismatch_stretch on the extracted core (the stretch row
+       is still missed, 1.71 % worst with 25 of 72 runs over 1 %, at vcal 0.6 V)

@@ -84,7 +84,7 @@ the schematic's devices do.
 
 ## Sign-off
 
-In the CI run of this commit `signoff run signoff/cp_core.toml` ends SIGNOFF PASS. The extraction
+In the CI run of commit b1c5ba8 `signoff run signoff/cp_core.toml` ends SIGNOFF PASS. The extraction
 is capacitance only.
 
 | Check | Result |

@@ -55,7 +55,7 @@ detector's pulses. cmp_clk rises half a cycle after cal falls.
 
 ## Performance
 
-Figures from the CI run of this commit (pll bench: the whole loop in transistors with cal_ctrl
+Figures from the CI run of commit b1c5ba8 (pll bench: the whole loop in transistors with cal_ctrl
 co-simulated, 20 us from rstn at 0.1 us, cp_core extracted).
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Unit |
@@ -80,7 +80,7 @@ and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 ## Blocks
 
-Figures at the three corners from the CI run of this commit. The cp figures come from `signoff run
+Figures at the three corners from the CI run of commit b1c5ba8. The cp figures come from `signoff run
 signoff/cp_core.toml` in the same run, and the offset from the cmp_offset bench.
 
 | Block | Contents | Figure | tt | ss_cold | ff_hot |

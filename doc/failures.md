@@ -35,7 +35,7 @@ figures from `signoff sim` at the corner named.
 - **Phase offset of 63 ps at ss_cold.** With those drivers a whole-loop run at ss_cold still gave
   -63 ps, because the cp bench reads the charge at 0.85 V while the loop locks at 0.97 V there,
   where the up legs turn off later (+2.5 fC at 0.97 V). The out leg's turning-off PMOS is 0.48 um
-  now, which moves ss_cold most. The CI run of this commit gives 15.9, 34.9 and 18.6 ps at tt,
+  now, which moves ss_cold most. The CI run of commit b1c5ba8 gives 15.9, 34.9 and 18.6 ps at tt,
   ss_cold and ff_hot, with -1.75, -0.16 and -0.77 fC in the cp bench at 0.85 V.
 - **Extracted core four times slower to simulate.** Magic's extraction keeps each of the 255
   PMOS and 19 NMOS array fingers, and the 88 shorted dummies, as devices of their own (448 in
@@ -117,7 +117,7 @@ figures from `signoff sim` at the corner named.
   1982 s at ss_cold on the schematic, still over the 20 minute budget. It is kept, because the
   run length is set by the product's lock wait and the whole loop must be transistors.
 - **pll bench slower on the extracted core (open).** With cp_core's merged extraction (1035
-  capacitors) the same options took 3265 to 3434 s a corner in the CI run of this commit, and the
+  capacitors) the same options took 3265 to 3434 s a corner in the CI run of commit b1c5ba8, and the
   whole sign-off took 258 CPU-minutes of benches and 59 minutes on 8 cores, against 20 minutes a
   corner, 100 CPU-minutes and 30 minutes. Three extra pll runs shared the machine for the first 35
   minutes of that run, so its times read high, but no run on a quiet machine has been made. The

@@ -34,9 +34,8 @@ simulated as schematics.
 ## Results
 
 Figures from the CI run of commit b1c5ba8, after which only documents and the lock plot's script
-changed (`.ci/run` on a
-fresh clone, which runs `signoff run` on
-`signoff/sitclk.toml` and `signoff/cp_core.toml`). cp_core is drawn, and every bench simulates its
+changed (`.ci/run` on a fresh clone, which runs `signoff run` on `signoff/sitclk.toml` and
+`signoff/cp_core.toml`). cp_core is drawn, and every bench simulates its
 merged extraction (marked extracted). Every other block is its schematic, and the loop model does
 not exist yet. `signoff/sitclk.toml` ends SIGNOFF OPEN, and everything it does not meet is listed in
 `signoff/pending`. `signoff/cp_core.toml` ends SIGNOFF PASS.

@@ -43,6 +43,19 @@ extract: layout
 layout-png: layout
 	$${PYTHON_EXE:-python3} doc/plot_layout.py
 
+# Datasheet plots from a sign-off run's folder. The model plots come last, because an
+# older run has no model outputs and stops make there.
+RUN ?= build/signoff/sitclk
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plot_lock.py $(RUN)
+	$(PYTHON) doc/plot_mismatch.py $(RUN)
+	$(PYTHON) doc/plot_vco.py $(RUN)
+	$(PYTHON) doc/plot_loop_gain.py $(RUN)
+	$(PYTHON) doc/plot_ripple.py $(RUN)
+	$(PYTHON) doc/plot_phase_noise.py $(RUN)
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
@@ -62,8 +75,30 @@ pll-accuracy-ci: cosim extract
 pll-accuracy-tight: cosim extract
 	signoff sim signoff/sitclk.toml pll --corner tt --at reltol_set=1e-4 --at step_ceiling=100p --out $(ACCURACY)/tight
 
+# The model bench's ripple run at tt, at reltol 1e-6 and again with reltol and the step
+# halved. Each run is a whole model bench, so make -j2 runs the two side by side.
+RIPPLE_ACCURACY := $(BUILD)/ripple-accuracy
+
+.PHONY: ripple-accuracy ripple-accuracy-normal ripple-accuracy-halved
+ripple-accuracy: ripple-accuracy-normal ripple-accuracy-halved
+	$(PYTHON) scripts/ripple_accuracy.py $(RIPPLE_ACCURACY)/normal $(RIPPLE_ACCURACY)/halved
+
+ripple-accuracy-normal: extract
+	signoff sim signoff/sitclk.toml model --corner tt --out $(RIPPLE_ACCURACY)/normal
+
+ripple-accuracy-halved: extract
+	signoff sim signoff/sitclk.toml model --corner tt --at ripple_reltol=5e-7 --at ripple_step=5e-10 --out $(RIPPLE_ACCURACY)/halved
+
 signoff: cosim extract
 	signoff run signoff/sitclk.toml
+
+# cal_ctrl's self-checking bench and reset test, and its stock OpenROAD flow
+.PHONY: logic flow
+logic:
+	benches/logic/run.sh
+
+flow:
+	flow/run_flow.sh
 
 # Block benches at the crossed corners, outside CI
 .PHONY: crossed

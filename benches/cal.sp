@@ -99,8 +99,10 @@ let mismatch_before_pct = 100*vecmax(abs(net_before))/icp_before
 let mismatch_pct = 100*vecmax(abs(net_after))/icp_after
 let icp_ua = 1e6*icp_after
 let net_after_na = 1e9*net_after
+let net_before_na = 1e9*net_before
 print mismatch_before_pct mismatch_pct icp_ua
 print net_after_na
+print net_before_na
 
 * PRECHARGE
 * vcap against dum at the end of each precharge cycle, 1 ns before cal rises

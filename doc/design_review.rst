@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan and who worked concrete cases by hand. A second reading of the
 plan added case SR1. A review of the first whole-loop cut added cases FC1 to FC6. Each row
-names the test or run that covers it; where that run belongs to a later step, the row says
-so and the item stands in ``signoff/pending``.
+names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +32,8 @@ so and the item stands in ``signoff/pending``.
      - serious
      - The transistor ripple comes from a short run of pfd, cp_core and loop_filter inside
        the model bench. The tolerance-halving proof is a make target at tt.
-     - CPU time of every bench and of the whole run, printed by ``.ci/run``; the model bench
-       and the make target belong to the model step (pending)
+     - CPU time of every bench and of the whole run, printed by ``.ci/run``; the ``model``
+       bench's ripple run; ``make ripple-accuracy`` at tt
    * - DR3
      - A bench source written as sinking ibias pulls the diode below ground and turns
        every mirror off.
@@ -50,8 +49,9 @@ so and the item stands in ``signoff/pending``.
      - A half-LSB down unit conducts into vcap during the window, so the search rounds.
        Ccal is precharged from dum and compared with dum. cal_ctrl flags a final code of 0 or
        31 on rail.
-     - ``cal`` rows mismatch_pct and mismatch_stretch; the logic's self-checking bench
-       checks rounding and rail (logic step, pending)
+     - ``cal`` rows mismatch_pct and mismatch_stretch; the ``logic`` bench checks the
+       rounded code and rail for imbalances of -20 to +20 LSB in 0.1 LSB steps and beyond
+       (row logic_failures); planted fault ``cal_half_unit_off``
    * - DR5
      - A PFD that is not held in reset pumps vctrl to the rail before rstn rises. The ring then
        runs near 430 MHz at ff_hot, beyond what the divider was checked for.
@@ -72,22 +72,22 @@ so and the item stands in ``signoff/pending``.
      - major
      - The ripple run measures both end codes at reltol 1e-6 and the model is compared on
        their phasor difference too.
-     - ``model`` rows ripple_agreement and a project row on the difference (model step,
-       pending)
+     - ``model`` row ripple_agreement at code 0 and project row ``ripple_difference`` on the
+       phasor difference
    * - DR8
      - hold changing on the rising reference edge cuts a PFD pulse, and cal falling as the
        comparator fires adds a one-sided error.
      - minor
      - cal_ctrl changes its outputs on the falling reference edge. cmp_clk rises half a cycle
        after cal falls. Every bridge delay is set.
-     - ``pll`` spo_ps after release; edge checks in the logic's self-checking bench (logic
-       step, pending)
+     - ``pll`` spo_ps after release; the ``logic`` bench checks the edge of every output and
+       cmp_clk half a cycle after cal falls
    * - DR9
      - The end-code loop cannot be reached through the top's ports.
      - minor
      - The ripple run builds the pump path from pfd, cp_core and loop_filter with the trim
        tied.
-     - ``model`` bench (model step, pending)
+     - ``model`` bench's ripple run at codes 0 and 31
    * - DR10
      - One inverter chain cannot hold a reset pulse of 0.6 to 1.2 ns over corners.
      - minor
@@ -98,8 +98,8 @@ so and the item stands in ``signoff/pending``.
      - C1 = 120 pF with C2 = 7.5 pF puts the pole 17 times the zero.
      - minor
      - C2 = 8 pF.
-     - ``loop_filter`` netlist; ``model`` pm_deg from the filter as built (model step,
-       pending)
+     - ``loop_filter`` netlist; ``model`` pm_deg from the filter as built; planted fault
+       ``filter_short_zero_resistor``
    * - SR1
      - The V-to-I is referred to ground while the starved stages swing to vdd, so the
        frequency at a fixed control falls about as 1/vdd. A slow cold die at 1.98 V, or a

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Draw doc/lock_tt.png, the lock and calibration transient, from a pll run's raw file."""
-
-import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,41 +8,73 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import plot_run  # noqa: E402
+
+sys.path.insert(0, str(plot_run.ROOT / "benches"))
 import measure  # noqa: E402
 import pll_post  # noqa: E402
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", help="pll.raw of one run")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--title", default="pll bench, tt, cp_core extracted")
-    parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "lock_tt.png"))
-    args = parser.parse_args(argv)
+def supply(deck):
+    match = re.search(r"(?m)^\.param vdd=([0-9.eE+-]+)", Path(deck).read_text(errors="replace"))
+    if not match:
+        raise plot_run.RunError(f"{deck}: no .param vdd")
+    return float(match.group(1))
 
-    waves = measure.read_raw(args.raw)
-    time = measure.trace(waves, "time")
-    ref = measure.rising_edges(time, measure.trace(waves, "xdut.ref_i"), args.vdd / 2)
-    div = measure.rising_edges(time, measure.trace(waves, "xdut.div"), args.vdd / 2)
-    ends, frequency = measure.windowed_frequency(ref, div, pll_post.DIVIDE, pll_post.WINDOW_CYCLES)
+
+def draw(argv=None):
+    parser = plot_run.arguments("Lock and calibration transient from a pll run", "lock_tt.png")
+    parser.add_argument("--corner", default="tt")
+    parser.set_defaults(out=None)
+    args = parser.parse_args(argv)
+    out = args.out or str(plot_run.ROOT / "doc" / f"lock_{args.corner}.png")
+    folder = plot_run.spec_folder(args.run) / "pll" / args.corner
+    source = plot_run.cell_source(args.run, "cp_core")
+    vdd = supply(plot_run.need(folder / "run.sp"))
+
+    try:
+        waves = measure.read_raw(plot_run.need(folder / "pll.raw"))
+        time = measure.trace(waves, "time")
+        ref = measure.rising_edges(time, measure.trace(waves, "xdut.ref_i"), vdd / 2)
+        div = measure.rising_edges(time, measure.trace(waves, "xdut.div"), vdd / 2)
+        ends, frequency = measure.windowed_frequency(ref, div, pll_post.DIVIDE, pll_post.WINDOW_CYCLES)
+        vctrl = measure.trace(waves, "xdut.vctrl")
+        hold = measure.trace(waves, "xdut.hold")
+        search = measure.rising_edges(time, hold, vdd / 2)
+        release = measure.rising_edges(time, vdd - hold, vdd / 2)
+        ready = measure.rising_edges(time, measure.trace(waves, "ready"), vdd / 2)
+    except measure.MeasureError as error:
+        raise plot_run.RunError(str(error)) from None
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    top.plot(time * 1e6, measure.trace(waves, "xdut.vctrl"), linewidth=0.6)
+    top.plot(time * 1e6, vctrl, linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title(args.title)
+    top.set_title(f"Lock and trim search, pll bench, {args.corner}, {vdd} V, {source}", fontsize=10)
     top.grid(alpha=0.3)
+
+    # TRIM SEARCH AND READY
+    for axis in (top, bottom):
+        if search.size and release.size:
+            axis.axvspan(search[0] * 1e6, release[0] * 1e6, color="tab:orange", alpha=0.2)
+        if ready.size:
+            axis.axvline(ready[0] * 1e6, color="0.3", linestyle="--", linewidth=0.8)
+    top.text(0.99, 0.05, "shaded: trim search (hold), dashed: ready", transform=top.transAxes,
+             ha="right", fontsize=8)
+
     bottom.plot(ends * 1e6, frequency / 1e6, ".-", markersize=2, linewidth=0.6)
-    bottom.axhspan(96 * (1 - 5e-4), 96 * (1 + 5e-4), color="tab:green", alpha=0.3)
-    bottom.set_ylim(90, 100)
+    target_mhz = pll_post.TARGET_HZ / 1e6
+    band = target_mhz * pll_post.TOLERANCE
+    bottom.axhspan(target_mhz - band, target_mhz + band, color="tab:green", alpha=0.3)
+    bottom.set_ylim(target_mhz - 6, target_mhz + 4)
     bottom.set_ylabel("f over 8 ref cycles (MHz)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
+    bottom.text(0.99, 0.05, "green: 96 MHz within 0.05 %", transform=bottom.transAxes, ha="right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
+    figure.savefig(out)
+    print(f"wrote {out}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(plot_run.run_main(draw))

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""CPU seconds of every ngspice run under a sign-off folder, summed by bench."""
+"""CPU seconds of every bench run under a sign-off folder, summed by bench.
+
+A deck's run is read from ngspice's analysis time in run.log, a command bench's from the
+cpu_s figure that the command prints into command.log."""
 
 import re
 import sys
@@ -7,6 +10,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = +([\d.]+)")
+COMMAND = re.compile(r"^cpu_s = +([\d.]+)$", re.M)
 
 
 def main(folder):
@@ -16,13 +20,17 @@ def main(folder):
         return 1
     seconds, runs, longest = defaultdict(float), defaultdict(int), defaultdict(float)
     unread = []
-    logs = sorted(folder.glob("spec/*/*/run.log"))
+    logs = sorted(folder.glob("spec/*/*/run.log")) + sorted(folder.glob("spec/*/*/command.log"))
     if not logs:
         print(f"cpu_time: no run log under {folder}/spec", file=sys.stderr)
         return 1
     for log in logs:
         bench = log.parent.parent.name
-        found = ANALYSIS.findall(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        if log.name == "run.log":
+            found = ANALYSIS.findall(text)
+        else:
+            found = COMMAND.findall(text)[-1:]
         if not found:
             unread.append(log)
             continue
@@ -34,7 +42,7 @@ def main(folder):
         print(f"cpu: bench {bench}: {runs[bench]} runs, {seconds[bench]:.0f} s in all, longest {longest[bench]:.0f} s")
     print(f"cpu: all benches: {sum(seconds.values()):.0f} s")
     for log in unread:
-        print(f"cpu_time: {log.parent.relative_to(folder)} has no analysis time in its log", file=sys.stderr)
+        print(f"cpu_time: {log.relative_to(folder)} has no CPU time in it", file=sys.stderr)
     return 1 if unread else 0
 
 

@@ -7,8 +7,8 @@ import cpu_time  # noqa: E402
 LINE = "Total analysis time (seconds) = {}\n"
 
 
-def make_run(folder, bench, run, text):
-    log = folder / "spec" / bench / run / "run.log"
+def make_run(folder, bench, run, text, name="run.log"):
+    log = folder / "spec" / bench / run / name
     log.parent.mkdir(parents=True)
     log.write_text(text)
 
@@ -28,9 +28,24 @@ def test_log_without_analysis_time_is_named_and_fails(tmp_path, capsys):
     make_run(tmp_path, "cal", "tt_1", LINE.format(20))
     make_run(tmp_path, "pll", "ss_cold", "Timestep too small\n")
     assert cpu_time.main(tmp_path) == 1
-    assert "pll/ss_cold has no analysis time" in capsys.readouterr().err
+    assert "pll/ss_cold/run.log has no CPU time" in capsys.readouterr().err
 
 
 def test_missing_or_empty_folder_fails(tmp_path):
     assert cpu_time.main(tmp_path / "absent") == 1
     assert cpu_time.main(tmp_path) == 1
+
+
+def test_command_bench_reads_its_last_cpu_line(tmp_path, capsys):
+    make_run(tmp_path, "flow", "tt", "cpu_s = 5.0\nslack_slow_ns = 0.7\ncpu_s = 170.5\n", "command.log")
+    make_run(tmp_path, "pll", "tt", LINE.format(900))
+    assert cpu_time.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "cpu: bench flow: 1 runs, 170 s in all, longest 170 s" in out
+    assert "cpu: all benches: 1070 s" in out
+
+
+def test_command_bench_without_cpu_line_fails(tmp_path, capsys):
+    make_run(tmp_path, "logic", "tt", "failures = 0\ncpu_s = soon\n", "command.log")
+    assert cpu_time.main(tmp_path) == 1
+    assert "logic/tt/command.log has no CPU time" in capsys.readouterr().err

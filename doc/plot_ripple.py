@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import plot_run  # noqa: E402
+
+HEADER = ("harmonic", "freq_hz", "model_code0_uv", "tran_code0_uv", "model_code31_uv", "tran_code31_uv")
+CODES = {"0": "tab:blue", "31": "tab:orange"}
+
+
+def positive(values):
+    values = np.asarray(values, float)
+    return np.where(values > 0, values, np.nan)
+
+
+def draw(argv=None):
+    parser = plot_run.arguments("Control ripple spectrum, model against the transistor run", "ripple.png")
+    args = parser.parse_args(argv)
+    tables = plot_run.model_tables(args.run, "ripple.csv", HEADER)
+    source = plot_run.cell_source(args.run, "cp_core")
+
+    figure, axes = plt.subplots(len(tables), 1, sharex=True, figsize=(6.4, 1.6 + 1.8 * len(tables)), dpi=100)
+    for axis, (corner, table) in zip(np.atleast_1d(axes), tables.items()):
+        mhz = np.array(table["freq_hz"]) / 1e6
+        for code, colour in CODES.items():
+            axis.plot(mhz, positive(table[f"model_code{code}_uv"]), "o-", color=colour,
+                      markerfacecolor="none", markersize=5, linewidth=0.8, label=f"model, code {code}")
+            axis.plot(mhz, positive(table[f"tran_code{code}_uv"]), "s", color=colour, markersize=3,
+                      label=f"transistors, code {code}")
+        axis.set_yscale("log")
+        axis.set_ylabel("ripple (uV)")
+        axis.text(0.99, 0.92, corner, transform=axis.transAxes, ha="right", va="top", fontsize=9)
+        axis.grid(alpha=0.3, which="both")
+    first = np.atleast_1d(axes)[0]
+    first.legend(fontsize=7, ncol=2, loc="lower left")
+    first.set_title("Control ripple at the harmonics of 12 MHz, trim at codes 0 and 31\n"
+                    f"model against a transistor run of pfd, {source} and loop_filter", fontsize=9)
+    np.atleast_1d(axes)[-1].set_xlabel("frequency (MHz)")
+    figure.tight_layout()
+    figure.savefig(args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(plot_run.run_main(draw))

@@ -119,10 +119,15 @@ figures from `signoff sim` at the corner named.
 - **pll bench slower on the extracted core (open).** With cp_core's merged extraction (1035
   capacitors) the same options took 3265 to 3434 s a corner in the CI run of commit b1c5ba8, and the
   whole sign-off took 258 CPU-minutes of benches and 59 minutes on 8 cores, against 20 minutes a
-  corner, 100 CPU-minutes and 30 minutes. Three extra pll runs shared the machine for the first 35
-  minutes of that run, so its times read high, but no run on a quiet machine has been made. The
-  budget is missed. A shorter SETTLE (about 8 %) is not tried yet, because it needs a tight run
-  at ss_cold first.
+  corner, 100 CPU-minutes and 30 minutes. We then ran the first 2 us of that run's tt deck by
+  itself with ngspice, two decks at a time. The extracted core took 237 s and 266 s in two
+  identical runs (78,851 iterations each), the schematic core 222 s (79,466 iterations), and the
+  extracted core with its 438 coupling capacitors under 0.1 fF removed 233 s. Those capacitors are
+  not worth removing. The extraction costs about 6 % of the run. CI's pll runs took about 40 %
+  longer than these, which we put down to eight runs sharing the machine (not measured apart). The pll run at its
+  product length needs about 40 CPU-minutes a corner even alone, so three corners exceed CI's
+  100 CPU-minutes and the slowest one its 30 minutes of wall time. The budget is missed. A shorter
+  SETTLE (about 8 %) is not tried yet, because it needs a tight run at ss_cold first.
 - **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
   changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
   benches now pin one stage low by `.ic` at the start.

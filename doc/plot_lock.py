@@ -70,10 +70,7 @@ def draw(argv=None):
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     bottom.text(0.99, 0.05, "green: 96 MHz within 0.05 %", transform=bottom.transAxes, ha="right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
-    return 0
+    return plot_run.save(figure, out)
 
 
 if __name__ == "__main__":

@@ -33,10 +33,7 @@ def draw(argv=None):
     magnitude.legend(fontsize=8)
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
-    return 0
+    return plot_run.save(figure, args.out)
 
 
 if __name__ == "__main__":

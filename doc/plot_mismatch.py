@@ -101,10 +101,7 @@ def draw(argv=None):
     figure.suptitle(f"Pump mismatch, cal bench, {source}, trim at vcal {args.vcal} V\n"
                     f"line: seed 1, band: {seed_count} seeds, dashed: 2 % limit, dotted: 1 % stretch",
                     fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
-    return 0
+    return plot_run.save(figure, args.out)
 
 
 if __name__ == "__main__":

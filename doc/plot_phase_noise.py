@@ -26,10 +26,7 @@ def draw(argv=None):
                    "an estimate, not a transient noise run", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
-    return 0
+    return plot_run.save(figure, args.out)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 import plot_run  # noqa: E402
@@ -33,6 +34,8 @@ def draw(argv=None):
             axis.plot(mhz, positive(table[f"tran_code{code}_uv"]), "s", color=colour, markersize=3,
                       label=f"transistors, code {code}")
         axis.set_yscale("log")
+        axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+        axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
         axis.set_ylabel("ripple (uV)")
         axis.text(0.99, 0.92, corner, transform=axis.transAxes, ha="right", va="top", fontsize=9)
         axis.grid(alpha=0.3, which="both")
@@ -41,10 +44,7 @@ def draw(argv=None):
     first.set_title("Control ripple at the harmonics of 12 MHz, trim at codes 0 and 31\n"
                     f"model against a transistor run of pfd, {source} and loop_filter", fontsize=9)
     np.atleast_1d(axes)[-1].set_xlabel("frequency (MHz)")
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
-    return 0
+    return plot_run.save(figure, args.out)
 
 
 if __name__ == "__main__":

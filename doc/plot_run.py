@@ -112,6 +112,13 @@ def model_tables(run, name, header):
     return {corner: read_table(folder / corner / name, header) for corner in CORNERS}
 
 
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"wrote {path}")
+    return 0
+
+
 def run_main(draw, argv=None):
     try:
         return draw(argv)

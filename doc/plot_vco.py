@@ -66,10 +66,7 @@ def draw(argv=None):
                    f"dashed: 96 MHz, x: V96 from the fine pass{note}", fontsize=9)
     axis.legend(fontsize=8, loc="upper left")
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
-    return 0
+    return plot_run.save(figure, args.out)
 
 
 if __name__ == "__main__":

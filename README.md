@@ -7,7 +7,9 @@ filter is held, both pump sources steer into a small capacitor for a fixed windo
 comparator judges the sign of the result, and a successive-approximation search in `cal_ctrl`
 sets a 5-bit trim DAC on the up source. The pump core (cp_core) is drawn in Magic from the kit's
 device generators and its extraction replaces its schematic in every bench. The other blocks are
-simulated as schematics.
+simulated as schematics. A Python loop model takes its parameters from block runs at each corner
+and gives the spur, phase margin and jitter, and cal_ctrl has its own testbench, reset test and
+stock OpenROAD flow.
 
 ```
  ref ─► buf ─┬──────────► PFD ── up,dn ──► CP CORE ── vctrl ──┬──► VCO ── clk ──┬─► buf ─► clk_out
@@ -33,12 +35,12 @@ simulated as schematics.
 
 ## Results
 
-Figures from the CI run of commit b1c5ba8, after which only documents and the lock plot's script
-changed (`.ci/run` on a fresh clone, which runs `signoff run` on `signoff/sitclk.toml` and
-`signoff/cp_core.toml`). cp_core is drawn, and every bench simulates its
-merged extraction (marked extracted). Every other block is its schematic, and the loop model does
-not exist yet. `signoff/sitclk.toml` ends SIGNOFF OPEN, and everything it does not meet is listed in
-`signoff/pending`. `signoff/cp_core.toml` ends SIGNOFF PASS.
+Figures from the CI run of commit e89d55c (`.ci/run` on a fresh clone, which runs `signoff run` on
+`signoff/sitclk.toml` and `signoff/cp_core.toml`). Both end SIGNOFF PASS. cp_core is drawn, and
+every bench simulates its merged extraction (marked extracted). Every other block is its
+schematic. The model rows come from the loop model, whose parameters the model bench measures at
+each corner on the extracted core and the schematic VCO and filter. The logic rows come from RTL
+simulation and the flow rows from cal_ctrl's routed layout.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -49,14 +51,22 @@ not exist yet. `signoff/sitclk.toml` ends SIGNOFF OPEN, and everything it does n
 | idd_ma: supply current, bias excluded | at most 0.9 mA | 0.190 mA | tt | | met, extracted cp_core |
 | vco_v96: control voltage for 96 MHz | 0.6 to 1.1 V | 0.966 V | ss_cold | 0.780 to 0.966 | met, schematic |
 | buffer_pm: replica buffer phase margin | at least 60 deg | 86.6 deg | ff_hot | 86.6 to 88.6 | met, extracted |
-| mismatch_pct: after calibration, 0.6 to 1.1 V, 8 seeds, vcal 0.6/0.85/1.1 V | at most 2 % | 1.71 % | tt and ff_hot, vcal 0.6 | 0.14 to 1.71 | met, extracted |
-| mismatch_before_pct: the same, trim at mid-scale | reported | 3.32 % | ff_hot, vcal 0.6 | 0.09 to 3.32 | extracted |
-| mismatch_stretch | at most 1 % (stretch) | 1.71 % | tt and ff_hot, vcal 0.6 | 25 of 72 runs over | missed, stretch |
+| mismatch_pct: after calibration, 0.6 to 1.1 V, 8 seeds, vcal 0.6/0.85/1.1 V | at most 2 % | 1.71 % | tt, vcal 0.6, seed 7 | 0.14 to 1.71 | met, extracted |
+| mismatch_before_pct: the same, trim at mid-scale | reported | 3.32 % | ff_hot, vcal 0.6, seed 7 | 0.09 to 3.32 | extracted |
+| mismatch_stretch | at most 1 % (stretch) | 1.71 % | tt, vcal 0.6, seed 7 | 25 of 72 runs over | missed, stretch |
+| spur_dbc: reference spur after calibration | at most -50 dBc | -102.2 dBc | tt | -108.6 to -102.2 | met, model (extracted cp_core) |
+| spur_stretch | at most -60 dBc (stretch) | -102.2 dBc | tt | | met, model |
+| pm_deg: phase margin of the sampled loop | at least 50 deg | 56.2 deg | ff_hot | 56.2 to 57.3 | met, model |
+| jitter_ps: period jitter, rms, an estimate from .noise | at most 20 ps | 16.3 ps | ff_hot | 7.1 to 16.3 | met, model (estimate) |
+| ripple_agreement: 12 MHz ripple, model against transistors, code 0 | within 3 dB | 0.49 dB | ff_hot | 0.22 to 0.49 | met, model and extracted cp_core |
+| logic_failures: cal_ctrl's testbench and reset test | 0 | 0 | | | met, RTL |
+| flow_violations: routing, DRC, antenna, unrouted | 0 | 0 | | | met, routed layout |
+| flow_slack_slow: worst slack, slow Liberty, 5 % derate | at least 0 ns | 0.769 ns (hold) | | | met, routed layout |
+| flow_slack_fast: worst slack, fast Liberty, 5 % derate | at least 0 ns | 0.244 ns (hold) | | | met, routed layout |
 | core_area: cp_core | reported | 39,896 um2 | | | extracted layout |
-| spur_dbc, spur_stretch, pm_deg, jitter_ps, ripple_agreement | see the specification | | | | not measured: no model yet (pending) |
-| logic_failures, flow_violations, flow_slack_slow, flow_slack_fast | see the specification | | | | not measured: no logic bench or flow yet (pending) |
+| ripple_difference (project): the same on the code 0 minus code 31 phasor | within 3 dB | 0.11 dB | tt | 0.06 to 0.11 | met, model and extracted cp_core |
 | precharge_ss_cold (project): vcap - dum after precharge, 8 seeds | at most 8 mV | 0.63 mV | ss_cold, vcal 0.85 | 0.07 to 0.63 | met, extracted |
-| cmp_offset (project): comparator offset at 0.6, 0.85, 1.1 V, 8 seeds | at most 8 mV | 6.74 mV | tt and ss_cold | 1.74 to 6.74 | met, schematic |
+| cmp_offset (project): comparator offset at 0.6, 0.85, 1.1 V, 8 seeds | at most 8 mV | 6.74 mV | tt, seed 8 | 1.74 to 6.74 | met, schematic |
 | startup_icp (project): Icp error 2 us after a 1 us supply ramp | at most 10 % | 1.10 % | ss_cold | 0.41 to 1.10 | met, extracted |
 | startup_ring (project): ring at control 0 V after the same ramp | at least 10 MHz | 29.4 MHz | ss_cold | 29.4 to 47.7 | met, schematic |
 | vco_divides_at_fmax (project) | 1 | 1 | every corner | | met, schematic |
@@ -67,29 +77,53 @@ not exist yet. `signoff/sitclk.toml` ends SIGNOFF OPEN, and everything it does n
 The pll bench at each corner, from the same run. The spread is the rms of the per-cycle phase
 error over the 45 cycles after ready, and its standard error is given beside the offset. The
 phase step is the rms change from one cycle to the next, which is the integrator's error (a tight
-run at tt gives 0.93 ps, as the note on the pll bench's accuracy records).
+run at tt gives 0.93 ps, as the note on the pll bench's accuracy records). Neither is jitter.
 
 | Corner | Lock (us) | Trim, start to end | vctrl at lock (V) | Offset (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.59 | 16 to 17 | 0.826 | +15.9 | 10.0, 1.6 | 13.8 | 0.0056 | 3369 |
-| ss_cold | 6.84 | 16 to 19 | 0.967 | -34.9 | 22.6, 3.9 | 29.7 | 0.0103 | 3265 |
-| ff_hot | 4.50 | 16 to 16 | 0.781 | -18.6 | 9.5, 1.6 | 12.6 | 0.0062 | 3434 |
+| tt | 5.59 | 16 to 17 | 0.826 | +15.9 | 10.0, 1.6 | 13.8 | 0.0056 | 2124 |
+| ss_cold | 6.84 | 16 to 19 | 0.967 | -34.9 | 22.6, 3.9 | 29.7 | 0.0103 | 2002 |
+| ff_hot | 4.50 | 16 to 16 | 0.781 | -18.6 | 9.5, 1.6 | 12.6 | 0.0062 | 2085 |
 
-Both planted faults were caught in the same run: the shortened PFD reset
-(`tests/faults/pfd_short_reset.patch`) by the pfd_reset row, and a DAC finger wired to the wrong
-net (`tests/faults/dac_lsb_wrong_net.patch`) by LVS in `signoff/cp_core.toml`.
+The model bench at each corner, from the same run. It measures every parameter itself: Icp, the
+mismatch against vctrl at the code that its own trim search gives (a DC search with the
+comparator's offset neglected), the switching charge of a pfd-driven pulse pair, Kvco and V96,
+the filter as built, and .noise of a ring stage and of the V-to-I. Its ripple run holds pfd, the
+extracted cp_core and loop_filter at codes 0 and 31 for 1.5 us at reltol 1e-6, with ref and div
+from sources at the model's balancing phase offset. That offset leaves a small net charge in each
+cycle, whose own ripple is taken out with the filter's impedance as built, because in lock that
+charge is zero (the note on the ripple run's accuracy). The run's ripple before that step is
+given too.
 
-CPU time, as `.ci/run` printed it: pll 3265 to 3434 s a corner, against a budget of 20 minutes;
-cal 4449 s over its 72 runs; 258 CPU-minutes of benches in all and 59 minutes on 8 cores, against
-100 CPU-minutes and 30 minutes. The budget is missed (Design failures, Whole loop). Three other
-pll runs shared the machine for the first 35 minutes of that run, so these times read high.
+| Corner | Icp (uA) | Kvco (MHz/V) | Trim | Switching charge (fC) | Ripple at the trim (uV) | Spur (dBc) | Crossover (kHz) | PM (deg) | Jitter (ps) | Code 0: model, transistors, before the step (uV) | Code 31: model, transistors, before the step (uV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 50.08 | 208.7 | 17 | -0.80 | 0.89 | -102.2 | 1067 | 57.3 | 10.0 | 5.00, 5.13, 7.44 | 2.58, 2.55, 4.18 | 360 |
+| ss_cold | 50.16 | 201.8 | 18 | +2.13 | 0.68 | -104.8 | 1097 | 56.7 | 7.1 | 6.58, 6.29, 7.87 | 6.20, 6.38, 15.98 | 358 |
+| ff_hot | 49.88 | 190.4 | 16 | +0.74 | 0.47 | -108.6 | 905 | 56.2 | 16.3 | 1.71, 1.81, 4.73 | 2.93, 2.91, 7.31 | 338 |
+
+The model's trim search gives 18 at ss_cold where cal_ctrl's search in the whole loop ends on 19;
+the two agree at tt and ff_hot. Halving the ripple run's tolerances moves it by 0.004 and 0.006 dB
+at tt (`make -j2 ripple-accuracy`, recorded in the note on the ripple run's accuracy).
+
+Four planted faults were caught in the same run: the shortened PFD reset
+(`tests/faults/pfd_short_reset.patch`) by the pfd_reset row, the filter's zero resistor drawn a
+tenth of its length (`tests/faults/filter_short_zero_resistor.patch`) by the model's pm_deg row,
+the half-LSB unit left off so that the search truncates (`tests/faults/cal_half_unit_off.patch`)
+by logic_failures, and a DAC finger wired to the wrong net (`tests/faults/dac_lsb_wrong_net.patch`)
+by LVS in `signoff/cp_core.toml`.
+
+CPU time, as `.ci/run` printed it: pll 2002 to 2124 s a corner, against a budget of 20 minutes;
+cal 2272 s over its 72 runs; model 338 to 360 s a corner; flow 195 s; logic 20 s. Benches took
+173 CPU-minutes in all, both sign-off runs 200 CPU-minutes with the faults' reruns, and the
+sign-off 48 minutes on 8 cores, against 100 CPU-minutes and 30 minutes. The budget is missed and
+stands in `signoff/pending` (Design failures, Whole loop).
 
 ## Stability and start-up
 
 | Item | Where it is shown |
 |---|---|
 | replica buffer, a feedback amplifier | row buffer_pm: loop gain of the follower with its load, from an ac probe between dum and fb (`buffer` bench) |
-| the loop, a feedback system | locked rows lock_typical and lock_us (the whole loop in transistors locks from a discharged filter at every corner); its phase margin (row pm_deg) waits for the loop model |
+| the loop, a feedback system | locked rows lock_typical and lock_us (the whole loop in transistors locks from a discharged filter at every corner); row pm_deg, the sampled loop's phase margin from the loop model with Icp, Kvco and the filter measured at each corner (`model` bench) |
 | pump bias start-up | project row startup_icp: both sources within 10 % of 50 uA 2 us after the supply ramps from 0 in 1 us (`startup_cp` bench) |
 | ring start-up | project row startup_ring: the ring runs at control 0 V 2 us after the same ramp (`startup_vco` bench) |
 
@@ -103,17 +137,21 @@ none, and the VCO's current comes from its control voltage and a bleed resistor.
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `sitclk.sp` |
 | `layout/` | the Magic script that draws cp_core from the kit's device generators |
 | `rtl/` | `cal_ctrl.sv` and its co-simulation wrapper |
-| `benches/` | ngspice decks, one a bench, and the measurement code they call |
+| `model/` | the loop model (`loop.py`): filter, sampled loop gain, ripple, spur and jitter |
+| `benches/` | ngspice decks, one a bench, the measurement code they call, the model bench (`loop_model.py`) and cal_ctrl's own testbenches (`logic/`) |
+| `flow/` | cal_ctrl's configuration and constraints for the stock OpenROAD flow, and the script that runs it |
 | `signoff/` | the sign-off configurations (`sitclk.toml`, and `cp_core.toml` for the drawn core), the locked limits and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
-| `scripts/` | the merge of the extracted core's fingers, the accuracy comparison of the pll bench and the CPU-time summary of a sign-off run |
-| `doc/` | datasheet, layout, crossed corners, pll accuracy, design review, design failures |
-| `tests/` | tests of the measurement code and scripts (`tests/cases/` for inputs we write), planted faults |
+| `scripts/` | the merge of the extracted core's fingers, the accuracy comparisons of the pll bench and of the ripple run, and the CPU-time summary of a sign-off run |
+| `doc/` | datasheet and its plot scripts, cal_ctrl, layout, crossed corners, pll and ripple accuracy, design review, design failures |
+| `tests/` | tests of the model, the measurement code and scripts (`tests/cases/` for inputs we write), planted faults |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator (through `ngspice vlnggen`),
-Magic, netgen and KLayout for the layout, Python 3 with numpy, and the sign-off command `signoff`,
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator (through `ngspice vlnggen`, and
+for cal_ctrl's testbench), Icarus Verilog for the reset test, Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME` for cal_ctrl's flow, Magic, netgen and KLayout for the
+layout, Python 3 with numpy, scipy and matplotlib, and the sign-off command `signoff`,
 which judges every bench against the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, with its reason. The kit is sky130A under `$PDK_ROOT`.
@@ -124,12 +162,17 @@ From a fresh clone:
 
 ```
 make lock             # builds cal_ctrl and the extracted core, runs the whole loop at tt
-make test             # builds cal_ctrl and runs the tests of the measurement code and scripts
+make test             # builds cal_ctrl and runs the tests of the model, the measurement code and scripts
 make extract          # draws cp_core, extracts it through signoff and merges its fingers
 make crossed          # the block benches at the crossed corners (about 7 minutes on 2 cores)
 make -j2 pll-accuracy # the pll bench at tt at CI's options and at tight ones, side by side
+make -j2 ripple-accuracy # the model bench at tt at reltol 1e-6 and with its tolerances halved
+make logic            # cal_ctrl's self-checking bench (Verilator) and reset test (Icarus)
+make flow             # cal_ctrl through the stock OpenROAD flow, slow and fast Liberty
+make plots RUN=build/signoff/sitclk   # the datasheet's plots from a sign-off run's folder
 ```
 
-`make lock` prints nothing until its run ends, which takes about 55 CPU-minutes on the extracted core. `make signoff` runs the whole
+`make lock` prints nothing until its run ends, which takes about 35 CPU-minutes on the extracted
+core. `make signoff` runs the whole
 sign-off of the loop (`signoff run signoff/sitclk.toml`). CI runs `.ci/run`, which builds
 everything, runs `make test`, and then `signoff run` on each configuration in `signoff/`.

@@ -155,7 +155,8 @@ corner is the worse of its setup and hold slack.
 The logic figures are from RTL simulation, run by
 `signoff sim signoff/sitclk.toml logic --corner tt --out build/logic-work/logic4`. The flow figures
 are from the routed layout with the flow's OpenRCX extraction, run by
-`signoff sim signoff/sitclk.toml flow --corner tt --out build/logic-work/flow3`.
+`signoff sim signoff/sitclk.toml flow --corner tt --out build/logic-work/flow3`. The CI run of
+commit e89d55c gave the same figures (flow 195 CPU seconds, logic 20).
 
 | Figure | Value | Limit |
 |---|---|---|

@@ -14,7 +14,7 @@ ripple and the static phase offset, low over the whole control range.
 
 The pump core (cp_core, with its DAC and replica buffer) is drawn in Magic and its extraction is
 simulated in every bench. The other blocks are simulated as schematics. Unless a row says
-otherwise, every figure below comes from the CI run of commit b1c5ba8.
+otherwise, every figure below comes from the CI run of commit e89d55c.
 
 ## Block diagram
 
@@ -65,8 +65,10 @@ The benches run at three corners, and the mismatch rows also with 8 fixed mismat
 
 The table holds every row of the specification as `signoff run` judged it in CI. The source
 column says what was simulated. "Loop" is the whole loop in transistors with cal_ctrl
-co-simulated, cp_core extracted and the other blocks as schematics. The model, logic and flow rows
-wait for benches that are not built yet.
+co-simulated, cp_core extracted and the other blocks as schematics. The model rows come from the
+loop model, whose parameters the model bench measures at each corner. The logic rows come from
+RTL simulation and the flow rows from cal_ctrl's routed layout. Every row is met, and both
+configurations end SIGNOFF PASS.
 
 | Parameter | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -80,15 +82,15 @@ wait for benches that are not built yet.
 | pump mismatch after calibration, control 0.6 to 1.1 V, trim held at 0.6, 0.85 or 1.1 V | ≤ 2 | 1.71 | % | tt, vcal 0.6 V, seed 7 | extracted cp_core | met |
 | pump mismatch before calibration, trim at code 16 | reported | 3.32 | % | ff_hot, vcal 0.6 V, seed 7 | extracted cp_core | reported |
 | pump mismatch after calibration (stretch) | ≤ 1 | 1.71 | % | tt, vcal 0.6 V, seed 7 | extracted cp_core | missed in 25 of 72 runs |
-| reference spur at 12 MHz offset | ≤ -50 | | dBc | | model, extracted cp_core | not yet measured |
-| reference spur (stretch) | ≤ -60 | | dBc | | model, extracted cp_core | not yet measured |
-| phase margin of the sampled loop | ≥ 50 | | deg | | model | not yet measured |
-| period jitter, rms, an estimate from .noise | ≤ 20 | | ps | | model | not yet measured |
-| control ripple at 12 MHz, model against transistors, trim at code 0 | ≤ 3 | | dB | | model and extracted cp_core | not yet measured |
-| failed checks of the cal_ctrl bench and reset test | 0 | | | | logic | not yet measured |
-| violations after the stock OpenROAD flow | 0 | | | | flow | not yet measured |
-| worst slack, slow Liberty corner, 5 % derate | ≥ 0 | | ns | | flow | not yet measured |
-| worst slack, fast Liberty corner, 5 % derate | ≥ 0 | | ns | | flow | not yet measured |
+| reference spur at 12 MHz offset | ≤ -50 | -102.2 | dBc | tt | model, parameters from extracted cp_core | met |
+| reference spur (stretch) | ≤ -60 | -102.2 | dBc | tt | model, parameters from extracted cp_core | met |
+| phase margin of the sampled loop | ≥ 50 | 56.2 | deg | ff_hot | model, measured Icp, Kvco and filter | met |
+| period jitter, rms, an estimate from .noise | ≤ 20 | 16.3 | ps | ff_hot | model, .noise of the VCO schematic | met |
+| control ripple at 12 MHz, model against transistors, trim at code 0 | ≤ 3 | 0.49 | dB | ff_hot | model and extracted cp_core | met |
+| failed checks of the cal_ctrl bench and reset test | 0 | 0 | | | RTL (Verilator, Icarus) | met |
+| violations after the stock OpenROAD flow | 0 | 0 | | | routed layout of cal_ctrl | met |
+| worst slack, slow Liberty corner, 5 % derate | ≥ 0 | 0.769 | ns | ss, 100 C, 1.60 V (hold) | routed layout of cal_ctrl | met |
+| worst slack, fast Liberty corner, 5 % derate | ≥ 0 | 0.244 | ns | ff, -40 C, 1.95 V (hold) | routed layout of cal_ctrl | met |
 | cp_core area | reported | 39,896 | um² | | extracted layout | reported |
 
 The pump mismatch is the worst |Iup - Idn| over six control voltages, in percent of the mean pump
@@ -112,6 +114,9 @@ currents come from the run of the drawn core's own configuration.
 | ring frequency at control 0 V after a 1 us supply ramp | ≥ 10 | 29.4 | MHz | ss_cold | schematic |
 | divider divides by 8 at the VCO's top frequency | yes | yes | | every corner | schematic |
 | PFD reset pulse | 0.5 to 1.5 | 0.656 | ns | ff_hot | schematic |
+| 12 MHz ripple, model against transistors, phasor difference of codes 0 and 31 | ≤ 3 | 0.11 | dB | tt | model and extracted cp_core |
+| control ripple at 12 MHz at the calibrated code, model | | 0.47 to 0.89 | uV | every corner | model, parameters from extracted cp_core |
+| loop crossover | | 905 to 1097 | kHz | every corner | model |
 
 ## Start-up sequence
 
@@ -141,7 +146,7 @@ scripts `doc/plot_*.py`. Each script prints the run files it read.
 
 ![Lock and trim search at tt](lock_tt.png)
 
-pll bench at tt, extracted cp_core, CI run of commit b1c5ba8. rstn rises at 0.1 us and the
+pll bench at tt, extracted cp_core, CI run of commit e89d55c. rstn rises at 0.1 us and the
 control voltage rises from zero. The loop is within 0.05 % of 96 MHz 5.59 us later. The trim
 search (shaded, 10.7 to 13.2 us) leaves the frequency inside the band, and ready rises at 16.2 us.
 
@@ -149,27 +154,52 @@ search (shaded, 10.7 to 13.2 us) leaves the frequency inside the band, and ready
 
 ![Pump mismatch against control voltage](mismatch.png)
 
-cal bench on the extracted cp_core with the trim held at 0.85 V, CI run of commit b1c5ba8. The
-line is seed 1 and the band spans the 8 seeds. After the trim the mismatch stays within 1.03 %
-over the range, and it is largest at 1.1 V. The run of b1c5ba8 printed only the points after the
-trim. The bench now prints the points before it too, and the plot draws both from the next run.
+cal bench on the extracted cp_core with the trim held at 0.85 V, CI run of commit e89d55c. The
+line is seed 1 and the band spans the 8 seeds. Before the trim, at code 16, the seeds reach
+2.36 % of Icp. After it the mismatch stays within 1.03 % over the range, and it is largest at
+1.1 V. Over all three trim voltages the worst after the trim is 1.71 % (vcal 0.6 V).
 
 ### VCO tuning
 
 ![VCO tuning curves](vco_tuning.png)
 
-vco bench, schematic, loaded by the divider and clk_out, CI run of commit b1c5ba8. V96 lies
+vco bench, schematic, loaded by the divider and clk_out, CI run of commit e89d55c. V96 lies
 between 0.780 and 0.966 V at the three corners, and between 0.730 and 0.966 V with the supply at
 either end.
 
-### Loop gain, control ripple and phase noise
+### Loop gain
 
-These come from the model bench's outputs (`loop_gain.csv`, `ripple.csv` and `phase_noise.csv`
-for each corner) and are drawn by `doc/plot_loop_gain.py`, `doc/plot_ripple.py` and
-`doc/plot_phase_noise.py`. The ripple plot sets the model beside the transistor run of pfd,
-extracted cp_core and loop_filter at trim codes 0 and 31. The phase noise is an estimate from
-.noise, not a transient noise run. They are not yet drawn, because the run of b1c5ba8 predates
-the model bench.
+![Open-loop gain of the sampled loop](loop_gain.png)
+
+Loop model, with Icp, Kvco and the filter measured by the model bench at each corner (cp_core
+extracted, the VCO and the filter as schematics), CI run of commit e89d55c. The loop crosses over
+at 0.90 to 1.10 MHz, about a twelfth of the reference, with a phase margin of 56.2 to 57.3 degrees. The
+filter's pole lies 16 times above its zero, so the continuous loop's margin would peak at 61.9
+degrees. Sampling by the pump costs the rest.
+
+### Control ripple
+
+![Control ripple at the harmonics of 12 MHz](ripple.png)
+
+Model against a transistor run of pfd, the extracted cp_core and loop_filter, with the trim tied
+at code 0 and at code 31, CI run of commit e89d55c. ref and div come from sources set at the
+model's balancing phase offset, and the filter is preset to V96. Because that offset is the
+model's and not the loop's own, each cycle leaves a small net charge (0.08 to 0.42 fC). We read
+it from the drift of vctrl and take its own ripple out with the filter's impedance as built,
+because in lock that charge is zero. Before that step the run's ripple at 12 MHz is 4.2 to
+16.0 uV against the model's 1.7 to 6.6 uV. After it the model agrees with the transistors within
+0.49 dB at code 0, and within 0.11 dB on the phasor difference of the two end codes. At the
+calibrated code the model predicts 0.47 to 0.89 uV of ripple at 12 MHz, which gives the spur of
+-102 dBc or lower.
+
+### Phase noise
+
+![Estimated phase noise](phase_noise.png)
+
+An estimate from .noise of one ring stage at its switching point and of the V-to-I, shaped by
+the loop model, CI run of commit e89d55c. ngspice has no periodic noise analysis, so this is not a
+transient noise result. The pump's, the filter's and the reference's noise are not included.
+The period jitter estimated the same way is 7.1 to 16.3 ps rms, highest at ff_hot.
 
 ### Layout
 
@@ -180,10 +210,11 @@ cp_core layout).
 
 ## Open items
 
-- The loop model, and with it the spur, phase margin, jitter and ripple agreement rows and their
-  plots.
-- The calibration logic's own bench and its stock flow.
-- The whole-loop bench takes about 55 CPU-minutes a corner on the extracted core, over its budget
-  of 20.
+- CI takes 48 minutes of sign-off on 8 cores and 200 CPU-minutes, against an aim of 30 minutes
+  and a plan of 100 CPU-minutes. The three whole-loop runs take 33 to 35 CPU-minutes each.
+- The stretch row on the mismatch after the trim (1 %) is missed in 25 of 72 runs, at worst
+  1.71 %, all at vcal 0.6 V.
 - The net switching charge of the pump is 1.75 fC at tt (cp bench, extracted), over the 1 fC that
   the plan allows for the static phase offset. The offset row is still met.
+- The jitter and phase noise are estimates from .noise of the VCO alone. The pump's, the filter's
+  and the reference's noise are not included.

@@ -123,11 +123,15 @@ figures from `signoff sim` at the corner named.
   itself with ngspice, two decks at a time. The extracted core took 237 s and 266 s in two
   identical runs (78,851 iterations each), the schematic core 222 s (79,466 iterations), and the
   extracted core with its 438 coupling capacitors under 0.1 fF removed 233 s. Those capacitors are
-  not worth removing. The extraction costs about 6 % of the run. CI's pll runs took about 40 %
-  longer than these, which we put down to eight runs sharing the machine (not measured apart). The pll run at its
-  product length needs about 40 CPU-minutes a corner even alone, so three corners exceed CI's
-  100 CPU-minutes and the slowest one its 30 minutes of wall time. The budget is missed. A shorter
-  SETTLE (about 8 %) is not tried yet, because it needs a tight run at ss_cold first.
+  not worth removing. The extraction costs about 6 % of the run. CI's pll runs in that run took about 40 %
+  longer than these, because three more pll runs shared the machine for its first 35 minutes.
+  The CI run of commit e89d55c, with nothing else on the machine, took 2002 to 2124 s a corner
+  for pll and 2272 s for the 72 cal runs. With the model bench (338 to 360 s a corner), the flow
+  and the faults' reruns added, the sign-off took 200 CPU-minutes and 48 minutes on 8 cores. The
+  pll run at its product length needs about 35 CPU-minutes a corner, so three corners alone
+  exceed CI's 100 CPU-minutes, and the slowest one sets a wall time above 30 minutes. The budget
+  is missed and stands in `signoff/pending`. A shorter SETTLE (about 8 %) is not tried yet,
+  because it needs a tight run at ss_cold first.
 - **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
   changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
   benches now pin one stage low by `.ic` at the start.

@@ -85,6 +85,10 @@ run at tt gives 0.93 ps, as the note on the pll bench's accuracy records). Neith
 | ss_cold | 6.84 | 16 to 19 | 0.967 | -34.9 | 22.6, 3.9 | 29.7 | 0.0103 | 2002 |
 | ff_hot | 4.50 | 16 to 16 | 0.781 | -18.6 | 9.5, 1.6 | 12.6 | 0.0062 | 2085 |
 
+A tight run at ss_cold (reltol 1e-4, 100 ps ceiling, extracted core) gives an offset of 39.1 ps,
+4.2 ps more than CI reads, with the same lock time within 0.09 us and the same trim (the note on
+the pll bench's accuracy). No tight run has been made at ff_hot.
+
 The model bench at each corner, from the same run. It measures every parameter itself: Icp, the
 mismatch against vctrl at the code that its own trim search gives (a DC search with the
 comparator's offset neglected), the switching charge of a pfd-driven pulse pair, Kvco and V96,

@@ -130,8 +130,10 @@ figures from `signoff sim` at the corner named.
   and the faults' reruns added, the sign-off took 200 CPU-minutes and 48 minutes on 8 cores. The
   pll run at its product length needs about 35 CPU-minutes a corner, so three corners alone
   exceed CI's 100 CPU-minutes, and the slowest one sets a wall time above 30 minutes. The budget
-  is missed and stands in `signoff/pending`. A shorter SETTLE (about 8 %) is not tried yet,
-  because it needs a tight run at ss_cold first.
+  is missed and stands in `signoff/pending`. The times also move from run to run: the CI run of
+  commit f67b35b, with the same benches and figures and one more pll run on the machine, took
+  2936 to 3103 s a corner for pll, 3585 s for cal, 252 CPU-minutes of benches and 63 minutes of
+  sign-off. A shorter SETTLE (about 8 %) is not tried yet.
 - **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
   changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
   benches now pin one stage low by `.ic` at the start.

@@ -161,6 +161,29 @@ cycle to cycle, which confirms that the wander at looser options is the integrat
 frequency error after ready is 0.0007 %, so nearly all of CI's freq_error_pct is the same
 integrator error.
 
+## Tight run at ss_cold
+
+The extracted core at ss_cold, run with
+`signoff sim signoff/sitclk.toml pll --corner ss_cold --at reltol_set=1e-4 --at step_ceiling=100p`,
+against the same corner in the CI run of commit e89d55c, compared by `scripts/pll_accuracy.py`:
+
+| Figure | CI | Tight | CI - tight |
+|---|---|---|---|
+| lock_us | 6.837 | 6.920 | -0.083 |
+| freq_error_pct | 0.0103 | 0.00032 | +0.0100 |
+| spo_ps (div leads) | 34.92 | 39.11 | -4.19 |
+| spo_spread_ps | 22.56 | 0.69 | |
+| spo_stderr_ps | 3.87 | 0.13 | |
+| phase_step_rms_ps | 29.7 | 0.85 | |
+| trim | 19 | 19 | 0 |
+| idd_ma | 0.1791 | 0.1791 | 0 |
+| CPU (s) | 2002 | 6146 | |
+
+CI's options hold the three tolerances at ss_cold as well, but the offset is 4.2 ps closer to
+the limit than CI reads, at 39.1 ps against 50. The tight run's phase steps by 0.85 ps from
+cycle to cycle, so the 30 ps at CI's options is again the integrator's. There is still no tight
+run at ff_hot.
+
 ## Corners
 
 CI's options at the three corners, each run once with
@@ -172,8 +195,8 @@ CI's options at the three corners, each run once with
 | ss_cold | 7.004 | 0.0076 | +29.40 | 2.36 | 19.3 | 0.1765 | 18 | 1982 |
 | ff_hot | 4.587 | 0.0049 | -20.02 | 1.30 | 11.7 | 0.2206 | 16 | 2154 |
 
-The phase step stays under 43 ps at every corner. There is no tight run at ss_cold or ff_hot yet,
-so the 5 ps and 0.2 us tolerances are proven at tt only. The two whole runs at ss_cold (reltol
+The phase step stays under 43 ps at every corner. The 5 ps and 0.2 us tolerances are proven at tt
+on the schematic and at ss_cold on the extracted core (above), not at ff_hot. The two whole runs at ss_cold (reltol
 3e-3 and 2e-3) differ by 8.2 ps in spo_ps and 0.08 us in lock_us.
 
 The bench costs 33 to 36 CPU-minutes a corner at these options, so it is still over its budget of

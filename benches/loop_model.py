@@ -281,7 +281,7 @@ def edge_sources(name, delay, vdd):
 
 # PULSE PAIR: SWITCHING CHARGE
 
-LEAD = 100e-12  # lead of the pair runs that place the lead pulse
+LEAD = 100e-12  # phase lead of ref (or div) in the pair runs that place each source's lead pulse
 # Less than 0.01 fC flows later than 30 ns after the edge, so the pair runs stop there and
 # skip the falling edges of ref and div, which cost a quarter of their time points.
 PAIR_WINDOW = 30e-9

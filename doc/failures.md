@@ -104,6 +104,22 @@ figures from `signoff sim` at the corner named.
   against 8 s and 16 s apart, because the ring's edges set the step for every device. They are two
   benches now.
 
+## Loop model
+
+- **Model ripple 3.5 to 6.6 dB off the transistors.** The first model placed the pump's switching
+  charge from one pulse-pair run at mid-code and let the leading source's pulse carry Icp from
+  the PFD's output edge. Its balancing phase offset was then off by about 0.5 fC a cycle, and the
+  ripple at the end codes missed the ripple run by 3.5 to 6.6 dB. The model bench now measures
+  the switching charge at the calibrated code and at codes 0 and 31, and two more pair runs with
+  ref and then div leading by 100 ps give each lead pulse's charge per ps and its position. The
+  model then agrees within 0.5 dB at every corner.
+- **Ripple run not at the loop's own offset.** The ripple run places div at the model's offset,
+  so each cycle leaves 0.08 to 0.42 fC of net charge, whose own ripple (about 38 uV per fC at
+  12 MHz) is as large as the doublet's. Read raw, the transistor ripple missed the model by up to
+  8.2 dB (ss_cold, code 31). The bench now reads that charge from vctrl's drift and takes its
+  ripple out with the filter's impedance as built, because in lock it is zero, and prints the raw
+  ripple and the charge beside the result (the note on the ripple run's accuracy).
+
 ## Whole loop
 
 - **pll bench over its CPU budget.** The first pll run at tt did not finish in 40 minutes: with a

@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from model import loop  # noqa: E402
-import loop_model  # noqa: E402
+import block_runs  # noqa: E402
+import noise_runs  # noqa: E402
+import ripple_runs  # noqa: E402
 
 F_REF = 12e6
 R, C1, C2 = 5.3e3, 120e-12, 8e-12
@@ -218,9 +220,9 @@ def test_ripple_phasors_recover_a_known_tone_under_drift():
     amplitude, phase = 20e-6, 0.7
     omega = 2 * math.pi * F_REF
     volts = 0.85 + 3e3 * time + 1e9 * time ** 2 * 1e-3 \
-        + amplitude * np.cos(omega * (time - loop_model.EDGE) + phase) \
-        + 4e-6 * np.cos(3 * omega * (time - loop_model.EDGE))
-    phasors, slope = loop_model.ripple_phasors(time, volts)
+        + amplitude * np.cos(omega * (time - block_runs.EDGE) + phase) \
+        + 4e-6 * np.cos(3 * omega * (time - block_runs.EDGE))
+    phasors, slope = ripple_runs.ripple_phasors(time, volts)
     assert slope == pytest.approx(3e3 + 2e6 * 1.25e-6, rel=1e-3)
     assert abs(phasors[0]) == pytest.approx(amplitude, rel=1e-3)
     assert np.angle(phasors[0]) == pytest.approx(phase, abs=1e-3)
@@ -236,7 +238,7 @@ def filter_response_to_charge_train(charge, landing, r, c1, c2, stop=1.5e-6, poi
     step = expm(system * (time[1] - time[0]))
     state = np.array([0.85, 0.85])
     volts = np.empty_like(time)
-    arrivals = loop_model.EDGE + landing + loop_model.PERIOD * np.arange(40)
+    arrivals = block_runs.EDGE + landing + block_runs.PERIOD * np.arange(40)
     next_arrival = 0
     for index, now in enumerate(time):
         if next_arrival < arrivals.size and now >= arrivals[next_arrival]:
@@ -250,24 +252,24 @@ def filter_response_to_charge_train(charge, landing, r, c1, c2, stop=1.5e-6, poi
 def test_locked_ripple_removes_a_residual_charge():
     built = {"r": R, "c1": C1, "c2": C2}
     time, volts = filter_response_to_charge_train(0.5e-15, 1e-9, R, C1, C2)
-    phasors, slope = loop_model.ripple_phasors(time, volts)
+    phasors, slope = ripple_runs.ripple_phasors(time, volts)
     expected = 2 * F_REF * 0.5e-15 * abs(hand_impedance(F_REF, R, C1, C2))
     assert abs(phasors[0]) == pytest.approx(expected, rel=0.02)
-    locked, residual = loop_model.locked_ripple(phasors, slope, 1e-9, built)
+    locked, residual = ripple_runs.locked_ripple(phasors, slope, 1e-9, built)
     assert residual == pytest.approx(0.5e-15, rel=0.02)
     assert abs(locked[0]) < 0.03 * expected
     # a residual of the other sign leaves the same size, and is removed the same way
     time, volts = filter_response_to_charge_train(-0.5e-15, 1e-9, R, C1, C2)
-    phasors, slope = loop_model.ripple_phasors(time, volts)
-    locked, residual = loop_model.locked_ripple(phasors, slope, 1e-9, built)
+    phasors, slope = ripple_runs.ripple_phasors(time, volts)
+    locked, residual = ripple_runs.locked_ripple(phasors, slope, 1e-9, built)
     assert residual == pytest.approx(-0.5e-15, rel=0.02)
     assert abs(locked[0]) < 0.03 * expected
 
 
 def test_ripple_phasors_refuse_a_short_run():
     time = np.linspace(0, 200e-9, 2001)
-    with pytest.raises(loop_model.BenchError, match="shorter"):
-        loop_model.ripple_phasors(time, np.zeros_like(time))
+    with pytest.raises(block_runs.BenchError, match="shorter"):
+        ripple_runs.ripple_phasors(time, np.zeros_like(time))
 
 
 def test_ring_stage_is_cut_from_the_vco(tmp_path):
@@ -281,10 +283,10 @@ xpi2 r2 r1 p2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 cw_ring1 r1 vss 2f
 .ends vco
 """)
-    stage = loop_model.ring_stage_subckt(netlist)
+    stage = noise_runs.ring_stage_subckt(netlist)
     assert "xpi1 out in p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15" in stage
     assert "cw_ring1 out vss 2f" in stage
     assert "xpi2" not in stage
     netlist.write_text(netlist.read_text().replace("xnf1", "xnf9"))
-    with pytest.raises(loop_model.BenchError, match="xnf1"):
-        loop_model.ring_stage_subckt(netlist)
+    with pytest.raises(block_runs.BenchError, match="xnf1"):
+        noise_runs.ring_stage_subckt(netlist)

@@ -12,13 +12,15 @@ ibias vdd_bias ibias 10u
 * The instrument that holds vctrl and reads the pump current. In each window the
 * pump current is read once at vcal, up alone and then down alone, each only
 * briefly because the idle leg of the other source then drives dum away. Then
-* both sources pump together while vctrl steps from 0.6 to 1.1 V, 100 ns a step,
-* so that the reading is Iup - Idn with dum at rest. The first step, from vcal down
-* to 0.6 V, is held 200 ns, because dum settles slowest after it.
+* both sources pump together while vctrl steps from 0.6 to 1.1 V, 200 ns a step,
+* so that the reading is Iup - Idn with dum at rest. Each step disturbs the mirror
+* gates through the sources' gate-drain capacitance, and vbp recovers with a 40 ns
+* time constant through its diode, so every step is held 150 ns before its reading.
+* The first step, from vcal down to 0.6 V, is held 300 ns.
 vhold vctrl 0 pwl(0 {vcal} 500n {vcal}
-+ 501n 0.6 699n 0.6 701n 0.7 799n 0.7 801n 0.8 899n 0.8 901n 0.9 999n 0.9 1001n 1.0 1099n 1.0 1101n 1.1 1199n 1.1 1201n {vcal}
++ 501n 0.6 799n 0.6 801n 0.7 999n 0.7 1001n 0.8 1199n 0.8 1201n 0.9 1399n 0.9 1401n 1.0 1599n 1.0 1601n 1.1 1799n 1.1 1801n {vcal}
 + 5300n {vcal}
-+ 5301n 0.6 5499n 0.6 5501n 0.7 5599n 0.7 5601n 0.8 5699n 0.8 5701n 0.9 5799n 0.9 5801n 1.0 5899n 1.0 5901n 1.1 5999n 1.1 6001n {vcal})
++ 5301n 0.6 5599n 0.6 5601n 0.7 5799n 0.7 5801n 0.8 5999n 0.8 6001n 0.9 6199n 0.9 6201n 1.0 6399n 1.0 6401n 1.1 6599n 1.1 6601n {vcal})
 
 * REFERENCE AND RESET
 vref ref_src 0 pulse(0 {vdd} 20n 0.3n 0.3n 41.367n 83.3333n)
@@ -29,10 +31,10 @@ xref_buf ref 0 0 vdd vdd ref_i sky130_fd_sc_hd__buf_2
 xrstn_buf rstn 0 0 vdd vdd rstn_i sky130_fd_sc_hd__buf_2
 
 * PUMP PULSES FROM THE BENCH
-vup_before up_before 0 pwl(0 0 300n 0 300.2n {vdd} 340n {vdd} 340.2n 0 500n 0 500.2n {vdd} 1200n {vdd} 1200.2n 0)
-vdn_before dn_before 0 pwl(0 0 400n 0 400.2n {vdd} 440n {vdd} 440.2n 0 500n 0 500.2n {vdd} 1200n {vdd} 1200.2n 0)
-vup_after up_after 0 pwl(0 0 5100n 0 5100.2n {vdd} 5140n {vdd} 5140.2n 0 5300n 0 5300.2n {vdd} 6000n {vdd} 6000.2n 0)
-vdn_after dn_after 0 pwl(0 0 5200n 0 5200.2n {vdd} 5240n {vdd} 5240.2n 0 5300n 0 5300.2n {vdd} 6000n {vdd} 6000.2n 0)
+vup_before up_before 0 pwl(0 0 300n 0 300.2n {vdd} 340n {vdd} 340.2n 0 500n 0 500.2n {vdd} 1800n {vdd} 1800.2n 0)
+vdn_before dn_before 0 pwl(0 0 400n 0 400.2n {vdd} 440n {vdd} 440.2n 0 500n 0 500.2n {vdd} 1800n {vdd} 1800.2n 0)
+vup_after up_after 0 pwl(0 0 5100n 0 5100.2n {vdd} 5140n {vdd} 5140.2n 0 5300n 0 5300.2n {vdd} 6600n {vdd} 6600.2n 0)
+vdn_after dn_after 0 pwl(0 0 5200n 0 5200.2n {vdd} 5240n {vdd} 5240.2n 0 5300n 0 5300.2n {vdd} 6600n {vdd} 6600.2n 0)
 xup_or up_before up_after 0 0 vdd vdd up sky130_fd_sc_hd__or2_1
 xdn_or dn_before dn_after 0 0 vdd vdd dn sky130_fd_sc_hd__or2_1
 
@@ -69,12 +71,15 @@ cw_ready ready 0 5f
 
 .save i(vhold) v(vcap) v(dum) v(up) v(dn) v(hold) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
 .options bypass=1 klu
-.tran 100p 6.05u 0 1n
+.tran 100p 6.65u 0 1n
 .control
 run
 
 * PUMP CURRENTS
-* Alone, 15 to 35 ns after the switch; together, over the last 40 ns of each step
+* Alone, 15 to 35 ns after the switch. Together, over 40 ns of each step that ends 5 ns
+* before the next vctrl ramp, because the instrument's charging current for the ramp
+* would otherwise enter the reading. The same windows read 5 ns earlier give the
+* reading's sensitivity to where the window sits.
 meas tran up_alone_before avg i(vhold) from=315n to=335n
 meas tran dn_alone_before avg i(vhold) from=415n to=435n
 meas tran up_alone_after avg i(vhold) from=5115n to=5135n
@@ -83,9 +88,10 @@ let icp_before = (abs(up_alone_before) + abs(dn_alone_before))/2
 let icp_after = (abs(up_alone_after) + abs(dn_alone_after))/2
 let net_before = vector(6)
 let net_after = vector(6)
+let shift_after = vector(6)
 let k = 0
 while k < 6
-  let t_from = 0.66e-6 + 0.1e-6*k
+  let t_from = 0.754e-6 + 0.2e-6*k
   let t_to = t_from + 40e-9
   meas tran reading avg i(vhold) from=$&t_from to=$&t_to
   let net_before[k] = reading
@@ -93,6 +99,10 @@ while k < 6
   let t_to = t_to + 4.8e-6
   meas tran reading avg i(vhold) from=$&t_from to=$&t_to
   let net_after[k] = reading
+  let t_from = t_from - 5e-9
+  let t_to = t_to - 5e-9
+  meas tran reading avg i(vhold) from=$&t_from to=$&t_to
+  let shift_after[k] = reading - net_after[k]
   let k = k + 1
 end
 let mismatch_before_pct = 100*vecmax(abs(net_before))/icp_before
@@ -100,7 +110,8 @@ let mismatch_pct = 100*vecmax(abs(net_after))/icp_after
 let icp_ua = 1e6*icp_after
 let net_after_na = 1e9*net_after
 let net_before_na = 1e9*net_before
-print mismatch_before_pct mismatch_pct icp_ua
+let window_shift_na = 1e9*vecmax(abs(shift_after))
+print mismatch_before_pct mismatch_pct icp_ua window_shift_na
 print net_after_na
 print net_before_na
 
@@ -119,13 +130,13 @@ let precharge_error_mv = 1e3*vecmax(errors)
 print precharge_error_mv
 
 * FINAL CODE
-meas tran supply find v(vdd) at=6.04u
-meas tran ready_v find v(ready) at=6.04u
-meas tran b4 find v(t4) at=6.04u
-meas tran b3 find v(t3) at=6.04u
-meas tran b2 find v(t2) at=6.04u
-meas tran b1 find v(t1) at=6.04u
-meas tran b0 find v(t0) at=6.04u
+meas tran supply find v(vdd) at=6.64u
+meas tran ready_v find v(ready) at=6.64u
+meas tran b4 find v(t4) at=6.64u
+meas tran b3 find v(t3) at=6.64u
+meas tran b2 find v(t2) at=6.64u
+meas tran b1 find v(t1) at=6.64u
+meas tran b0 find v(t0) at=6.64u
 let level = supply/2
 let trim = 16*(b4 gt level) + 8*(b3 gt level) + 4*(b2 gt level) + 2*(b1 gt level) + (b0 gt level)
 let ready_seen = ready_v gt level

@@ -1,5 +1,3 @@
-"""Measurements on ngspice waveforms for the sitclk benches."""
-
 import re
 from pathlib import Path
 

@@ -42,14 +42,15 @@ xrail_load rail 0 0 vdd_load vdd_load rail_load sky130_fd_sc_hd__inv_1
 .save v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.vctrl) i(vdd)
 + v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.hold)
 .options bypass=1 klu reltol={reltol_set}
-.tran 200p 20u 0 {step_ceiling}
+* The run ends 32 reference cycles after ready (about 16.3 us)
+.tran 200p 19u 0 {step_ceiling}
 .control
 run
-* Supply current over 40 reference cycles after ready
-meas tran idd_avg avg i(vdd) from=16.5u to=19.8333u
+* Supply current over 28 whole reference cycles after ready
+meas tran idd_avg avg i(vdd) from=16.5u to=18.8333u
 let idd_ma = -idd_avg*1e3
 print idd_ma
-meas tran vctrl_lock_v avg v(xdut.vctrl) from=16.5u to=19.8333u
+meas tran vctrl_lock_v avg v(xdut.vctrl) from=16.5u to=18.8333u
 set filetype=binary
 write pll.raw v(xdut.ref_i) v(xdut.div) v(ready) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0) v(xdut.vctrl) v(xdut.hold)
 rusage time

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Lock time, frequency error and static phase offset of the pll bench, from its raw file."""
-
 import argparse
 import os
 import sys
@@ -66,7 +64,7 @@ def figures(waves, vdd, released):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="figures of the pll bench from its raw file")
     parser.add_argument("raw", nargs="?", default=None, help="raw file (default: $SIGNOFF_DIR/pll.raw)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--release", type=float, default=0.1e-6, help="time at which rstn rises, s")

@@ -1,4 +1,3 @@
-* Loop filter: second order, R in series with C1, C2 across
 .subckt loop_filter vctrl rst vss
 
 * ZERO BRANCH
@@ -17,8 +16,7 @@ xmd1 nz rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xmd2 vctrl rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
-* MIM bottom plate to substrate is about 2 % of the array
-cw_bottom1 nz vss 2.4p
-cw_bottom2 vctrl vss 0.16p
+* The MIM's bottom plate (metal3, its second terminal) joins vss, so its 2 % to
+* substrate adds nothing, and the top plates see only their own straps.
 cw_vctrl vctrl vss 20f
 .ends loop_filter

@@ -1,4 +1,3 @@
-* sitclk top level: 96 MHz integer-N ring PLL with self-trimmed charge pump
 .subckt sitclk vdd vss ibias ref rstn clk_out ready rail
 
 * REFERENCE AND RESET
@@ -41,12 +40,14 @@ xb_ready l_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 xb_rail l_rail vss vss vdd vdd rail sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
+* up and dn carry their wire in the pfd's own netlist
 cw_ref_i ref_i vss 15f
 cw_div div vss 10f
-cw_up up vss 5f
-cw_dn dn vss 5f
 cw_clk clk vss 10f
 cw_cmp_clk cmp_clk vss 5f
+cw_vctrl_vco vctrl vss 20f $ about 200 um from the filter to the VCO
+cw_vcap vcap vss 10f $ about 100 um to the comparator
+cw_dum dum vss 10f
 .ends sitclk
 
 .model sitclk_logic_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)

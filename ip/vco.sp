@@ -1,9 +1,9 @@
 .subckt vco vdd vss vctrl clk
 
 * V-TO-I
-xmi ni vctrl nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; moderate inversion, near its zero-TC point
-xrdeg nsrc vss vss sky130_fd_pr__res_high_po w=0.69 l=17 ; sets Kvco near 200 MHz/V
-xmpd ni ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps ni near 0.6 V at ss_cold 1.62 V
+xmi ni vctrl nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moderate inversion, near its zero-TC point
+xrdeg nsrc vss vss sky130_fd_pr__res_high_po w=0.69 l=17 $ sets Kvco near 200 MHz/V
+xmpd ni ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps ni near 0.6 V at ss_cold 1.62 V
 
 * SUPPLY-TRACKING BLEED
 * About 8 uA of (vdd - Vsg)/R flows at tt, so the ring runs from vctrl = 0 and
@@ -16,7 +16,7 @@ xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 
 * RING
 xph1 p1 ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpi1 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide so the stage stays starved
+xpi1 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide so the stage stays starved
 xni1 r1 r5 s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnf1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xph2 p2 ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,7 +37,7 @@ xni5 r5 r4 s5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xnf5 s5 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT BUFFER
-xpb1 o1 r5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small first stage limits crowbar on slow ring edges
+xpb1 o1 r5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small first stage limits crowbar on slow ring edges
 xnb1 o1 r5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -100,6 +100,12 @@ logic:
 flow:
 	flow/run_flow.sh
 
+# One trim code read at vcal 0.6 and 1.1 V: the cal bench at tt, seeds 1 and 2
+.PHONY: cal-windows
+cal-windows: cosim extract
+	signoff sim signoff/sitclk.toml cal --corner tt --at vcal=0.6,1.1 --samples 2 -j 2 --out $(BUILD)/cal-windows
+	$(PYTHON) scripts/cal_windows.py $(BUILD)/cal-windows
+
 # Block benches at the crossed corners, outside CI
 .PHONY: crossed
 crossed: cosim extract

@@ -148,7 +148,7 @@ none, and the VCO's current comes from its control voltage and a bleed resistor.
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
 | `scripts/` | the merge of the extracted core's fingers, the accuracy comparisons of the pll bench and of the ripple run, and the CPU-time summary of a sign-off run |
 | `doc/` | datasheet and its plot scripts, cal_ctrl, layout, crossed corners, pll and ripple accuracy, design review, design failures |
-| `tests/` | tests of the model, the measurement code and scripts (`tests/cases/` for inputs we write), planted faults |
+| `tests/` | tests of the model, the measurement code and scripts, and the planted faults (`tests/faults/`); the tests make their own signals, so no input files are kept |
 
 ## Tools
 

@@ -89,6 +89,13 @@ ripple-accuracy-normal: extract
 ripple-accuracy-halved: extract
 	signoff sim signoff/sitclk.toml model --corner tt --at ripple_reltol=5e-7 --at ripple_step=5e-10 --out $(RIPPLE_ACCURACY)/halved
 
+# The ripple runs at 1.5 us, each read again over the windows that the bench's shorter runs use
+RIPPLE_CORNER ?= tt
+.PHONY: ripple-windows
+ripple-windows: extract
+	signoff sim signoff/sitclk.toml model --corner $(RIPPLE_CORNER) --at balance_stop=1.5e-6 --at ripple_stop=1.5e-6 --out $(RIPPLE_ACCURACY)/long_$(RIPPLE_CORNER)
+	$(PYTHON) scripts/ripple_accuracy.py --windows $(RIPPLE_ACCURACY)/long_$(RIPPLE_CORNER)
+
 signoff: cosim extract
 	signoff run signoff/sitclk.toml
 
@@ -100,16 +107,45 @@ logic:
 flow:
 	flow/run_flow.sh
 
-# One trim code read at vcal 0.6 and 1.1 V: the cal bench at tt, seeds 1 and 2
+# One trim code read at vcal 0.6 and 1.1 V: the cal bench at tt, seeds 1 and 2, with device
+# bypass as in CI and with it off
 .PHONY: cal-windows
 cal-windows: cosim extract
-	signoff sim signoff/sitclk.toml cal --corner tt --at vcal=0.6,1.1 --samples 2 -j 2 --out $(BUILD)/cal-windows
-	$(PYTHON) scripts/cal_windows.py $(BUILD)/cal-windows
+	signoff sim signoff/sitclk.toml cal --corner tt --at vcal=0.6,1.1 --samples 2 -j 2 --out $(BUILD)/cal-windows/ci
+	signoff sim signoff/sitclk.toml cal --corner tt --at vcal=0.6,1.1 --at bypass_set=0 --samples 2 -j 2 --out $(BUILD)/cal-windows/tight
+	$(PYTHON) scripts/cal_windows.py $(BUILD)/cal-windows/ci
+	$(PYTHON) scripts/cal_windows.py $(BUILD)/cal-windows/tight
 
 # Block benches at the crossed corners, outside CI
 .PHONY: crossed
 crossed: cosim extract
 	signoff run corners/crossed.toml -j 2 --out $(BUILD)/crossed/run
 
+# The whole loop at the crossed supply corners, outside CI: the slow cold die at the high
+# supply and the fast hot die at the low one. make -j2 runs the two side by side, each
+# about 50 CPU-minutes. The last rule prints each run's supply as simulated and its figures.
+CROSSED_LOOP := $(BUILD)/crossed-loop
+CROSSED_FIGURES := lock_us|spo_signed_ps|spo_stderr_ps|freq_error_pct|freq_stderr_pct|trim
+.PHONY: crossed-loop crossed-loop-ss-cold-1v98 crossed-loop-ff-hot-1v62
+crossed-loop: crossed-loop-ss-cold-1v98 crossed-loop-ff-hot-1v62
+	@for run in $(CROSSED_LOOP)/ss_cold_1v98 $(CROSSED_LOOP)/ff_hot_1v62; do \
+	    echo "$$run"; \
+	    grep -h '^\.param vdd=' $$run/spec/pll/*/run.sp; \
+	    grep -hE '^($(CROSSED_FIGURES)) = ' $$run/spec/pll/*/post.log; \
+	    grep -h 'Total analysis time' $$run/spec/pll/*/run.log; \
+	done
+
+crossed-loop-ss-cold-1v98: cosim extract
+	signoff sim signoff/sitclk.toml pll --corner ss_cold --at vdd=1.98 --out $(CROSSED_LOOP)/ss_cold_1v98
+
+crossed-loop-ff-hot-1v62: cosim extract
+	signoff sim signoff/sitclk.toml pll --corner ff_hot --at vdd=1.62 --out $(CROSSED_LOOP)/ff_hot_1v62
+
 clean:
 	rm -rf $(BUILD)
+
+# The jitter estimate against a seeded transient-noise run of the vco alone at tt, outside CI
+# (about 30 CPU-minutes). doc/jitter_check.md records the result.
+.PHONY: jitter-check
+jitter-check:
+	signoff sim benches/jitter_check.toml tran_noise --corner tt --out $(BUILD)/jitter-check

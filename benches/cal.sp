@@ -70,7 +70,10 @@ cw_ready ready 0 5f
 .ic v(xcmp.hold)=0
 
 .save i(vhold) v(vcap) v(dum) v(up) v(dn) v(hold) v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) v(ready)
-.options bypass=1 klu
+* Device bypass leaves each reading 10 to 30 nA of numerical error (0.06 % of Icp), which
+* make cal-windows shows against a run with bypass off.
+.param bypass_set=1
+.options bypass={bypass_set} klu
 .tran 100p 6.65u 0 1n
 .control
 run

@@ -1,4 +1,4 @@
-charge pump core: currents, trim step, headroom and switching charge
+charge pump core: currents, trim step, headroom and turn-on
 .include ../ip/cp_core.sp
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
@@ -8,11 +8,9 @@ vlogic vlogic 0 {vdd}
 iref vdd ibias 10u
 
 * LOGIC INPUTS
-* up alone, dn alone, then up and dn together at 12 MHz for the charge window
-vupin upin 0 dc 0 pwl(0 0 10n 0 10.15n {vdd} 13n {vdd} 13.15n 0
-+ 50n 0 50.15n {vdd} 51n {vdd} 51.15n 0 133.33n 0 133.48n {vdd} 134.33n {vdd} 134.48n 0)
-vdnin dnin 0 dc 0 pwl(0 0 30n 0 30.15n {vdd} 33n {vdd} 33.15n 0
-+ 50n 0 50.15n {vdd} 51n {vdd} 51.15n 0 133.33n 0 133.48n {vdd} 134.33n {vdd} 134.48n 0)
+* up alone, then dn alone
+vupin upin 0 dc 0 pwl(0 0 10n 0 10.15n {vdd} 13n {vdd} 13.15n 0)
+vdnin dnin 0 dc 0 pwl(0 0 30n 0 30.15n {vdd} 33n {vdd} 33.15n 0)
 vholdin holdin 0 dc 0
 vprein prein 0 dc 0
 vcalin calin 0 dc 0
@@ -122,13 +120,13 @@ let code0_pct = -100 * ($iup0 / $id85 + 1)
 let code31_pct = -100 * (iup31 / $id85 + 1)
 print lsb_ua code0_pct code31_pct
 
-* SWITCHING CHARGE AND TURN-ON
+* TURN-ON
 alter vt3in dc = 0
 alter vt2in dc = 0
 alter vt1in dc = 0
 alter vt0in dc = 0
 alter vupin dc = 0
-tran 0.1n 215n
+tran 0.1n 45n
 let half = $vsup / 2
 meas tran t_up_in when v(up)=$&half rise=1
 meas tran i_up_end find i(vctrl) at=12.9n
@@ -141,13 +139,6 @@ meas tran t_dn_on when i(vctrl)=$&threshold fall=1 from=30n
 let ton_up_ps = (t_up_on - t_up_in) * 1e12
 let ton_dn_ps = (t_dn_on - t_dn_in) * 1e12
 print ton_up_ps ton_dn_ps
-meas tran qfirst integ i(vctrl) from=45n to=128.33n
-meas tran qcycle integ i(vctrl) from=128.33n to=211.67n
-let qnet_fc = abs(qcycle) * 1e15
-let qnet_sign = qcycle / abs(qcycle)
-let qfirst_fc = qfirst * 1e15
-let qdc_fc = ($iu85 + $id85) * 1e-9 * 1e15
-print qnet_fc qnet_sign qfirst_fc qdc_fc
 rusage time
 .endc
 .end

@@ -40,12 +40,12 @@ xbuf_rst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
 xdut vdd 0 rst ref div up dn pfd
 
 * PUMP DRIVER LOADS
-xload_up1 up 0 0 vdd vdd load_up1 sky130_fd_sc_hd__inv_2
-xload_up2 up 0 0 vdd vdd load_up2 sky130_fd_sc_hd__inv_2
-xload_dn1 dn 0 0 vdd vdd load_dn1 sky130_fd_sc_hd__inv_2
-xload_dn2 dn 0 0 vdd vdd load_dn2 sky130_fd_sc_hd__inv_2
-cw_up up 0 5f
-cw_dn dn 0 5f
+* cp_core's drivers present about 20 um of gate on up and 14 um on dn. The wire is in the pfd.
+xload_up1 up 0 0 vdd vdd load_up1 sky130_fd_sc_hd__inv_4
+xload_up2 up 0 0 vdd vdd load_up2 sky130_fd_sc_hd__inv_4
+xload_up3 up 0 0 vdd vdd load_up3 sky130_fd_sc_hd__inv_4
+xload_dn1 dn 0 0 vdd vdd load_dn1 sky130_fd_sc_hd__inv_4
+xload_dn2 dn 0 0 vdd vdd load_dn2 sky130_fd_sc_hd__inv_4
 
 .save v(vdd) v(up) v(dn) v(ref) v(div) v(rst)
 .tran 10p 180n

@@ -1,130 +1,139 @@
-# DEVICE SIZES
-# name model w l nf drain gate source, w the total over all fingers, nf as drawn
-set devices {
-    xmref      nfet 16    2    2   nrefs  ibias  vss
-    xmrefc     nfet 3.2   0.5  1   ibias  vcn    nrefs
-    xmcpsink   nfet 8     2    1   vcp    ibias  vss
-    xmcpdiode  pfet 2     2    1   vcp    vcp    vdd
-    xmcnsource pfet 2     2    1   vcn    vcp    vdd
-    xmcndiode  nfet 1     3    1   vcn    vcn    vss
-    xmprsink   nfet 16    2    2   prs    ibias  vss
-    xmprsinkc  nfet 3.2   0.5  1   vbp    vcn    prs
-    xmpr       pfet 40    2    40  prd    vbp    vdd
-    xmprc      pfet 8     0.5  1   vbp    vcp    prd
-    xmup       pfet 184   2    184 nus    vbp    vdd
-    xmupc      pfet 40    0.5  4   nup    vcp    nus
-    xmbit0     pfet 1     2    1   nb0    vbp    vdd
-    xmbit1     pfet 2     2    2   nb1    vbp    vdd
-    xmbit2     pfet 4     2    4   nb2    vbp    vdd
-    xmbit3     pfet 8     2    8   nb3    vbp    vdd
-    xmbit4     pfet 16    2    16  nb4    vbp    vdd
-    xmsw0      pfet 0.42  0.15 1   nus    t0b    nb0
-    xmsw1      pfet 0.42  0.15 1   nus    t1b    nb1
-    xmsw2      pfet 0.42  0.15 1   nus    t2b    nb2
-    xmsw3      pfet 0.42  0.15 1   nus    t3b    nb3
-    xmsw4      pfet 0.84  0.15 1   nus    t4b    nb4
-    xmdn       nfet 80    2    10  nds    ibias  vss
-    xmdnc      nfet 16    0.5  2   ndn    vcn    nds
-    xmhalf     nfet 0.5   5    1   nhalf  ibias  vss
-    xmhalfcap  nfet 0.42  0.15 1   vcap   half   nhalf
-    xmhalfdum  nfet 0.42  0.15 1   dum    halfb  nhalf
-    xmuout     plvt 3     0.35 1   vctrl  gu_out nup
-    xmudum     plvt 3     0.35 1   dum    gu_dum nup
-    xmucap     plvt 3     0.35 1   vcap   gu_cap nup
-    xmdout     nfet 1     0.15 1   vctrl  gd_out ndn
-    xmddum     nfet 1     0.15 1   dum    gd_dum ndn
-    xmdcap     nfet 1     0.15 1   vcap   gd_cap ndn
-    xmhcbp1    pfet 0.84  0.15 1   hcbm   hold   vdd
-    xmhcbp2    pfet 0.84  0.15 1   hcb    cal    hcbm
-    xmhcbn1    nfet 0.42  0.15 1   hcb    hold   vss
-    xmhcbn2    nfet 0.42  0.15 1   hcb    cal    vss
-    xmhcp      pfet 0.84  0.15 1   hc     hcb    vdd
-    xmhcn      nfet 0.42  0.15 1   hc     hcb    vss
-    xmcalbp    pfet 0.84  0.15 1   calb   cal    vdd
-    xmcalbn    nfet 0.42  0.15 1   calb   cal    vss
-    xmhalfbp   pfet 0.84  0.15 1   halfb  half   vdd
-    xmhalfbn   nfet 0.42  0.15 1   halfb  half   vss
-    xmprebp    pfet 0.84  0.15 1   preb   pre    vdd
-    xmprebn    nfet 0.42  0.15 1   preb   pre    vss
-    xmt0p      pfet 0.84  0.15 1   t0b    t0     vdd
-    xmt0n      nfet 0.42  0.15 1   t0b    t0     vss
-    xmt1p      pfet 0.84  0.15 1   t1b    t1     vdd
-    xmt1n      nfet 0.42  0.15 1   t1b    t1     vss
-    xmt2p      pfet 0.84  0.15 1   t2b    t2     vdd
-    xmt2n      nfet 0.42  0.15 1   t2b    t2     vss
-    xmt3p      pfet 0.84  0.15 1   t3b    t3     vdd
-    xmt3n      nfet 0.42  0.15 1   t3b    t3     vss
-    xmt4p      pfet 0.84  0.15 1   t4b    t4     vdd
-    xmt4n      nfet 0.42  0.15 1   t4b    t4     vss
-    xmgoup1    pfet 0.48  0.15 1   gu_out up     vdd
-    xmgoup2    pfet 0.48  0.15 1   gu_out hcb    vdd
-    xmgoun1    nfet 4     0.15 1   gu_out up     gon
-    xmgoun2    nfet 2     0.15 1   gon    hcb    vss
-    xmaup1     pfet 1.68  0.15 1   au     up     vdd
-    xmaup2     pfet 1.68  0.15 1   au     hcb    vdd
-    xmaun1     nfet 1.68  0.15 1   au     up     aun
-    xmaun2     nfet 1.68  0.15 1   aun    hcb    vss
-    xmgdup1    pfet 1     0.15 1   gu_dum au     vdd
-    xmgdup2    pfet 1     0.15 1   gu_dum calb   vdd
-    xmgdun1    nfet 2     0.15 1   gu_dum au     gdn
-    xmgdun2    nfet 2     0.15 1   gdn    calb   vss
-    xmgcup     pfet 0.42  0.15 1   gu_cap cal    vdd
-    xmgcun     nfet 1     0.15 1   gu_cap cal    vss
-    xmdnbp     pfet 1.68  0.15 1   dnb    dn     vdd
-    xmdnbn     nfet 0.84  0.15 1   dnb    dn     vss
-    xmhdo1     pfet 4     0.15 1   gdo1   dnb    vdd
-    xmhdo2     pfet 4     0.15 1   gd_out hc     gdo1
-    xmhdon1    nfet 1     0.15 1   gd_out dnb    vss
-    xmhdon2    nfet 1     0.15 1   gd_out hc     vss
-    xmhddp1    pfet 4     0.15 1   gdd1   dn     vdd
-    xmhddp2    pfet 4     0.15 1   gdd1   hcb    vdd
-    xmhddp3    pfet 4     0.15 1   gd_dum cal    gdd1
-    xmhddn1    nfet 0.42  0.15 1   gd_dum dn     gdd2
-    xmhddn2    nfet 0.42  0.15 1   gdd2   hcb    vss
-    xmhddn3    nfet 0.42  0.15 1   gd_dum cal    vss
-    xmhdcp     pfet 2     0.15 1   gd_cap calb   vdd
-    xmhdcn     nfet 0.42  0.15 1   gd_cap calb   vss
-    xmpren     nlvt 4     0.15 1   dum    pre    vcap
-    xmprep     plvt 8     0.35 1   dum    preb   vcap
-    xmbtail    nfet 32    2    4   nbt    ibias  vss
-    xmbinp     nlvt 20    0.5  2   nbm    vctrl  nbt
-    xmbinn     nlvt 20    0.5  2   dum    fb     nbt
-    xmbload    plvt 10    1    2   nbm    nbm    vdd
-    xmbout     plvt 10    1    2   dum    nbm    vdd
+# DEVICES AS WIRED
+# name drain gate source. Model, w, l and nf come from the schematic, so LVS checks this
+# wiring against it and no size is kept twice.
+set wiring {
+    xmref          input_drain              ibias                    vss
+    xmrefc         ibias                    vcn                      input_drain
+    xmcpsink       vcp                      ibias                    vss
+    xmcpdiode      vcp                      vcp                      vdd
+    xmcnsource     vcn                      vcp                      vdd
+    xmcndiode      vcn                      vcn                      vss
+    xmprsink       reference_sink           ibias                    vss
+    xmprsinkc      vbp                      vcn                      reference_sink
+    xmpr           reference_drain          vbp                      vdd
+    xmprc          vbp                      vcp                      reference_drain
+    xmup           up_mirror                vbp                      vdd
+    xmupc          up_legs                  vcp                      up_mirror
+    xmbit0         bit0                     vbp                      vdd
+    xmbit1         bit1                     vbp                      vdd
+    xmbit2         bit2                     vbp                      vdd
+    xmbit3         bit3                     vbp                      vdd
+    xmbit4         bit4                     vbp                      vdd
+    xmsw0          up_mirror                t0_n                     bit0
+    xmsw1          up_mirror                t1_n                     bit1
+    xmsw2          up_mirror                t2_n                     bit2
+    xmsw3          up_mirror                t3_n                     bit3
+    xmsw4          up_mirror                t4_n                     bit4
+    xmdn           down_mirror              ibias                    vss
+    xmdnc          down_legs                vcn                      down_mirror
+    xmhalf         half_source              ibias                    vss
+    xmhalfcap      vcap                     half                     half_source
+    xmhalfdum      dum                      half_n                   half_source
+    xmuout         vctrl                    gate_up_out              up_legs
+    xmudum         dum                      gate_up_dum              up_legs
+    xmucap         vcap                     gate_up_cap              up_legs
+    xmdout         vctrl                    gate_down_out            down_legs
+    xmddum         dum                      gate_down_dum            down_legs
+    xmdcap         vcap                     gate_down_cap            down_legs
+    xmpumpp1       pump_on_pullup           hold                     vdd
+    xmpumpp2       pump_on                  cal                      pump_on_pullup
+    xmpumpn1       pump_on                  hold                     vss
+    xmpumpn2       pump_on                  cal                      vss
+    xmpumpoffp     pump_off                 pump_on                  vdd
+    xmpumpoffn     pump_off                 pump_on                  vss
+    xmcalbp        cal_n                    cal                      vdd
+    xmcalbn        cal_n                    cal                      vss
+    xmhalfbp       half_n                   half                     vdd
+    xmhalfbn       half_n                   half                     vss
+    xmprebp        pre_n                    pre                      vdd
+    xmprebn        pre_n                    pre                      vss
+    xmt0p          t0_n                     t0                       vdd
+    xmt0n          t0_n                     t0                       vss
+    xmt1p          t1_n                     t1                       vdd
+    xmt1n          t1_n                     t1                       vss
+    xmt2p          t2_n                     t2                       vdd
+    xmt2n          t2_n                     t2                       vss
+    xmt3p          t3_n                     t3                       vdd
+    xmt3n          t3_n                     t3                       vss
+    xmt4p          t4_n                     t4                       vdd
+    xmt4n          t4_n                     t4                       vss
+    xmgoup1        gate_up_out_pullup       up                       vdd
+    xmgoup3        gate_up_out              gate_up_dum              gate_up_out_pullup
+    xmgoup2        gate_up_out              pump_on                  vdd
+    xmgoun1        gate_up_out              up                       gate_up_out_pulldown
+    xmgoun2        gate_up_out_pulldown     pump_on                  vss
+    xmaup1         up_pumping_n             up                       vdd
+    xmaup2         up_pumping_n             pump_on                  vdd
+    xmaun1         up_pumping_n             up                       up_pumping_pulldown
+    xmaun2         up_pumping_pulldown      pump_on                  vss
+    xmgdup1        gate_up_dum_pullup       up_pumping_n             vdd
+    xmgdup3        gate_up_dum              gate_up_out              gate_up_dum_pullup
+    xmgdup2        gate_up_dum              cal_n                    vdd
+    xmgdun1        gate_up_dum              up_pumping_n             gate_up_dum_pulldown
+    xmgdun2        gate_up_dum_pulldown     cal_n                    vss
+    xmgcup         gate_up_cap              cal                      vdd
+    xmgcun         gate_up_cap              cal                      vss
+    xmdnbp         dn_n                     dn                       vdd
+    xmdnbn         dn_n                     dn                       vss
+    xmdlate1p      dn_early_n               dn                       vdd
+    xmdlate1n      dn_early_n               dn                       vss
+    xmdlate2p      dn_late                  dn_early_n               vdd
+    xmdlate2n      dn_late                  dn_early_n               vss
+    xmhdo1         gate_down_out_pullup     dn_n                     vdd
+    xmhdo2         gate_down_out            pump_off                 gate_down_out_pullup
+    xmhdon1        gate_down_out            dn_n                     gate_down_out_pulldown
+    xmhdon3        gate_down_out_pulldown   gate_down_dum            vss
+    xmhdon2        gate_down_out            pump_off                 vss
+    xmhddp1        gate_down_dum_pullup     dn_late                  vdd
+    xmhddp2        gate_down_dum_pullup     pump_on                  vdd
+    xmhddp3        gate_down_dum            cal                      gate_down_dum_pullup
+    xmhddn1        gate_down_dum            dn_late                  gate_down_dum_pulldown
+    xmhddn2        gate_down_dum_pulldown   pump_on                  gate_down_dum_interlock
+    xmhddn4        gate_down_dum_interlock  gate_down_out            vss
+    xmhddn3        gate_down_dum            cal                      vss
+    xmhdcp         gate_down_cap            cal_n                    vdd
+    xmhdcn         gate_down_cap            cal_n                    vss
+    xmpren         dum                      pre                      vcap
+    xmprep         dum                      pre_n                    vcap
+    xmbtail        buffer_tail              ibias                    vss
+    xmbinp         buffer_mirror            vctrl                    buffer_tail
+    xmbinn         dum                      fb                       buffer_tail
+    xmbload        buffer_mirror            buffer_mirror            vdd
+    xmbout         dum                      buffer_mirror            vdd
 }
 
-# name top bottom w l, top plate first
+# schematic name, top plate, bottom plate, stacked bottom up
 set capacitors {
-    xcdum_a dum  vss 22.36 22.36
-    xccal   vcap vss 22.36 22.36
-    xcdum_b dum  vss 22.36 22.36
+    xcdum dum  vss
+    xccal vcap vss
+    xcdum dum  vss
 }
 
 set ports {vdd vss ibias up dn hold pre cal half t4 t3 t2 t1 t0 vctrl vcap dum fb}
 
 # ROWS, BOTTOM TO TOP
 # An entry name:k places k fingers of that device as one cell. The legs and their
-# drivers sit together in the middle rows, and their gate nets get short columns of
-# their own, because the drivers' weak turning-off edges slow down with every
-# femtofarad of gate wiring.
+# drivers sit together in the middle rows, and the leg gates and the drivers' inner
+# nets get short columns of their own, because every femtofarad there delays a leg.
 set pmos_array {xmpr xmup xmbit4 xmbit3 xmbit2 xmbit1 xmbit0}
 set pmos_array_rows 9
 set nmos_array {xmdn xmbtail xmref xmprsink xmcpsink}
 set rows {
     n {xmcndiode xmrefc xmprsinkc xmhalf xmbinn:1 xmbinp:2 xmbinn:1
        xmhalfdum xmpren xmhalfcap}
-    n {xmhcbn1 xmhcbn2 xmhcn xmcalbn xmhalfbn xmprebn xmt0n xmt1n xmt2n xmt3n xmt4n}
+    n {xmpumpn1 xmpumpn2 xmpumpoffn xmcalbn xmhalfbn xmprebn xmt0n xmt1n xmt2n xmt3n xmt4n}
     nmos_array {}
-    n {xmdnbn xmaun1 xmaun2 xmgcun xmgdun1 xmgdun2 xmgoun1 xmgoun2
-       xmhdcn xmhddn3 xmhddn1 xmhddn2 xmhdon1 xmhdon2 xmdnc xmddum xmdout xmdcap}
-    p {xmdnbp xmhdcp xmhddp1 xmhddp2 xmhddp3 xmhdo1 xmhdo2
-       xmaup1 xmaup2 xmgcup xmgdup1 xmgdup2 xmgoup1 xmgoup2}
-    p {xmcpdiode xmcnsource xmprc xmsw4 xmsw3 xmsw2 xmsw1 xmsw0 xmbload:1 xmbout:2 xmbload:1
-       xmprep xmupc xmudum xmuout xmucap}
-    p {xmhcbp1 xmhcbp2 xmhcp xmcalbp xmhalfbp xmprebp xmt0p xmt1p xmt2p xmt3p xmt4p}
+    n {xmdlate1n xmdlate2n xmdnbn xmaun1 xmaun2 xmgcun xmgdun1 xmgdun2 xmgoun1 xmgoun2
+       xmhdcn xmhddn3 xmhddn1 xmhddn2 xmhddn4 xmhdon3 xmhdon1 xmhdon2 xmdnc xmddum xmdout xmdcap}
+    p {xmdlate1p xmdlate2p xmdnbp xmhdcp xmhddp1 xmhddp2 xmhddp3 xmhdo1 xmhdo2
+       xmaup1 xmaup2 xmgcup xmgdup1 xmgdup3 xmgdup2 xmgoup1 xmgoup3 xmgoup2}
+    p {xmcpdiode xmcnsource xmprc xmsw4 xmsw3 xmsw2 xmsw1 xmsw0
+       xmbload:1 xmbout:2 xmbload:1 xmprep xmupc xmudum xmuout xmucap}
+    p {xmpumpp1 xmpumpp2 xmpumpoffp xmcalbp xmhalfbp xmprebp xmt0p xmt1p xmt2p xmt3p xmt4p}
     pmos_array {}
 }
-set local_nets {gu_out gu_dum gu_cap gd_out gd_dum gd_cap au dnb}
+set local_nets {gate_up_out gate_up_dum gate_up_cap gate_down_out gate_down_dum gate_down_cap
+                up_pumping_n dn_n dn_early_n dn_late}
 
 # PITCHES
 set track_pitch 120   ;# metal2 tracks 0.26 um wide
@@ -141,6 +150,7 @@ array set model_name {
 
 # START CLEAN
 # Old views go first, because load would read a stale cp_core.mag
+set schematic [file normalize ip/cp_core.sp]
 file mkdir build/mag build/gds
 foreach old [glob -nocomplain build/mag/*.mag] { file delete $old }
 cd build/mag
@@ -250,8 +260,43 @@ proc device_cell {model w l nf} {
     return [generate "$model $w $l $nf" $model_name($model) w $w l $l nf $nf guard 0 topc 0 botc 1]
 }
 
-foreach {name model w l nf d g s} $devices {
+# SIZES FROM THE SCHEMATIC
+array set model_kind {
+    sky130_fd_pr__nfet_01v8     nfet
+    sky130_fd_pr__pfet_01v8     pfet
+    sky130_fd_pr__nfet_01v8_lvt nlvt
+    sky130_fd_pr__pfet_01v8_lvt plvt
+}
+set channel [open $schematic]
+set lines [split [string map {"\n+" " "} [read $channel]] \n]
+close $channel
+foreach line $lines {
+    set line [lindex [split $line \$] 0]
+    if {[regexp -nocase {^\s*(xc\S+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1(.*)$} $line -> name rest]} {
+        set size [dict create m 1]
+        foreach field $rest {
+            lassign [split $field =] key value
+            dict set size [string tolower $key] $value
+        }
+        set capacitor_size($name) [list [dict get $size w] [dict get $size l] [dict get $size m]]
+        continue
+    }
+    if {![regexp -nocase {^\s*(xm\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)(.*)$} $line -> name model rest]} continue
+    if {![info exists model_kind($model)]} { error "$name: no drawn kind for $model" }
+    set size [dict create nf 1]
+    foreach field $rest {
+        lassign [split $field =] key value
+        dict set size [string tolower $key] $value
+    }
+    set schematic_size($name) [list $model_kind($model) [dict get $size w] [dict get $size l] [dict get $size nf]]
+}
+foreach {name d g s} $wiring {
+    if {![info exists schematic_size($name)]} { error "$name is wired here but not in $schematic" }
+    lassign $schematic_size($name) model w l nf
     set device($name) [list $model $w $l $nf $d $g $s]
+}
+foreach name [array names schematic_size] {
+    if {![info exists device($name)]} { error "$name is in $schematic but not wired here" }
 }
 
 # One finger record per array slot, common centroid by point symmetry
@@ -577,7 +622,12 @@ foreach item $taps {
 set cap_x [expr {$column_x0 + $index * $column_pitch + 800}]
 set cap_y 400
 set bus_y0 1e9
-foreach {name top bottom w l} $capacitors {
+foreach {name top bottom} $capacitors { dict incr drawn_units $name }
+dict for {name units} $drawn_units {
+    if {[lindex $capacitor_size($name) 2] != $units} { error "$name: $units units drawn, the schematic has m = [lindex $capacitor_size($name) 2]" }
+}
+foreach {name top bottom} $capacitors {
+    lassign $capacitor_size($name) w l
     lassign [generate "cap $w $l" sky130_fd_pr__cap_mim_m3_1 w $w l $l] cell bbox
     lassign $bbox bx0 by0 bx1 by1
     set ox [expr {$cap_x - $bx0}]

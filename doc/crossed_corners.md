@@ -62,11 +62,49 @@ Where a bench runs at three calibration voltages, the worst of the three is give
   fmax to 226 MHz, while high resistors at ff lower Kvco to 175 MHz/V. Both stay inside the
   architecture's budget of 150 to 250 MHz/V.
 - The smallest margin is the mismatch after calibration, 1.56 % against 2 % at ff_hot_rc_high,
-  and its worst reading is at vctrl 0.6 V at every crossing. The whole loop is not run at the
-  crossings, so the net switching charge (-2.88 fC at ss_cold_high, at 0.85 V) is not turned into
-  a phase offset here.
+  and its worst reading is at vctrl 0.6 V at every crossing. The net switching charge in the table
+  is the cp bench's reading with the first leg drivers, which that bench no longer prints. The
+  charge bench now holds it at both supply ends on every process corner, and the whole loop runs
+  at the two supply crossings (below).
 - The comparator offset bench resolves 1 mV. The nominal offset is inside one step at every
   corner, and all four print the same value.
 - The cal bench lists precharge_error_mv in `as_printed`. Its values sit far below the 8 mV
   limit, and without that key signoff takes them for a figure that lost its unit prefix and leaves
   the row unmeasured.
+
+## Whole loop at the crossed supply corners
+
+The locked corners pair the slow cold die with the low supply and the fast hot die with the high
+one. The leg drivers' delay moves with the supply, so we also run the whole loop on the slow cold
+die at 1.98 V and on the fast hot die at 1.62 V. `make -j2 crossed-loop` runs the pll bench at
+both, side by side, each with the corner's res and cap:
+
+- `signoff sim signoff/sitclk.toml pll --corner ss_cold --at vdd=1.98 --out build/crossed-loop/ss_cold_1v98`
+- `signoff sim signoff/sitclk.toml pll --corner ff_hot --at vdd=1.62 --out build/crossed-loop/ff_hot_1v62`
+
+`--at vdd=` sets the deck's `vdd` parameter, which feeds the supply, the bias and load supplies,
+the reference and reset sources and cal_ctrl's bridges (each run's `run.sp` reads `.param
+vdd=1.98` or `.param vdd=1.62`), and the bench's post-processing reads the same supply. After the
+runs the target prints each run's supply and figures. cp_core is its merged extraction with the
+interlocked leg drivers (cp_core layout note, Leg drivers), and the VCO, comparator, PFD, divider
+and loop filter are schematics. The runs use the pll bench's own options (reltol 2e-3, 150 ps
+step ceiling) and stop 32 reference cycles after ready.
+
+| Run | Lock (us) | Static phase offset (ps) | Frequency error after ready (%) | Trim | CPU (s) |
+|---|---|---|---|---|---|
+| ss_cold die, 1.98 V | 6.67 | +33.4 ± 10.3 | 0.0186 ± 0.0019 | 18 | 2823 |
+| ff_hot die, 1.62 V | 3.84 | +6.0 ± 2.5 | 0.0057 ± 0.0006 | 16 | 2471 |
+
+The offset and the frequency error are given with their standard errors over the 33 reference
+cycles after ready. Every figure is inside its row (lock 10 us, offset 50 ps, frequency error
+0.05 %). The supply current after ready is 0.201 and 0.192 mA.
+
+- The pulse pair's net charge on the same core is -0.36 fC on the ss_cold die at 1.98 V and
+  +0.79 fC on the ff_hot die at 1.62 V (charge bench). Through the whole-loop fit of the first
+  release (spo ≈ 2 ps − 17 ps/fC × charge) they predict about +8 and −11 ps.
+- The ss_cold run at 1.98 V reads 25 ps more than that prediction, 2.5 standard errors. Its phase
+  moves 35 ps rms from one cycle to the next (10.7 ps on the ff_hot die), so 33 cycles do not pin
+  its mean better than that. No tight run of this corner has been made.
+- The ff_hot run at 1.62 V reads 17 ps more than its prediction. Both crossings sit on the positive
+  side, so the fit from the first release's drivers may not carry over to the new ones. We have
+  not refitted it.

@@ -7,7 +7,7 @@ from pathlib import Path
 STEPS = 6
 AGREEMENT_NA = 20.0
 TRIM = re.compile(r"(?m)^trim = (\S+)$")
-RUN = re.compile(r"^tt_vcal_(?P<vcal>[0-9.]+)(_\w+?)?_sample_(?P<sample>\d+)$")
+RUN = re.compile(r"^tt_(?:[\w.]+_)?vcal_(?P<vcal>[0-9.]+)_sample_(?P<sample>\d+)$")
 
 
 def readings(text, name="net_after_na"):

@@ -49,3 +49,12 @@ def test_garbled_or_missing_input_fails(tmp_path):
     with pytest.raises(ValueError, match="no net_after_na"):
         cal_windows.read_runs(tmp_path)
     assert cal_windows.main([str(tmp_path / "nothing")]) == 1
+
+
+def test_runs_with_another_parameter_in_the_name(tmp_path):
+    for vcal, values in (("0.6", [5] * 6), ("1.1", [7] * 6)):
+        run = tmp_path / "spec" / "cal" / f"tt_bypass_set_0.0_vcal_{vcal}_sample_1"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(log_text(12, values))
+    pairs = cal_windows.compare(cal_windows.read_runs(tmp_path))
+    assert pairs[0][1] == 12 and pairs[0][4] == pytest.approx(2.0)

@@ -45,6 +45,28 @@ figures from `signoff sim` at the corner named.
   extracted capacitor, and signoff checks it against the schematic like the layout. Each merged
   device takes one mismatch draw for its whole area, as the schematic's devices do.
 
+- **Switching charge followed the supply.** The drivers turned each leg on with a strong edge
+  and off with a weak one, and the weak edge's delay followed vdd. On the ss, -40 C die the net
+  charge of a pfd-driven pair at V96 went from +2.0 fC at 1.62 V to -2.4 fC at 1.98 V on the
+  extraction, which put the offset at that crossing near the 50 ps row. Every out and dum gate
+  edge is strong now, and interlocks set the order: on each source the out leg turns off only
+  once the dum leg conducts, and the other way round, so a source never collapses. The dn path
+  reaches its out leg through one more stage than up, so an inverter pair (dn_early_n,
+  dn_late) holds the down dum leg back two stages. The extraction then gives -0.70 to +1.10 fC
+  over the three process corners at 1.62 and 1.98 V (`charge` bench, project row
+  switching_charge).
+- **Starved turning-off edges, tried and dropped.** Driving the off-edges from a bias current
+  made their delay grow with supply, because the down gate falls from vdd (-4.7 fC offset and
+  -1.5 to -2.4 fC from 1.62 to 1.98 V on the extraction), and charge sharing at the starving
+  device added an up-edge jump that grew with vdd.
+- **First interlocked cut.** Up's pulse came out two stages longer than dn's, which the dn_late
+  pair mends. That pair was first 1 um and routed to the far columns (59 fF), so the down dum leg
+  came back late, both down legs were off at once, down_legs fell to 0.16 V and the down pulse
+  carried 20 fC instead of 50 fC. It is stronger now and wired on short local columns.
+- **Charge bench's tail read the ringing.** Integrating the last 5 ns of the window with `meas
+  integ` read up to 0.1 fC from the current's point-to-point ringing at the 2 ns step. The bench
+  compares the whole window with one ending 5 ns earlier in Python instead.
+
 ## Calibration bench
 
 - **Mismatch read 6 to 9 % before and after the trim.** The first cal bench read each source alone
@@ -53,6 +75,21 @@ figures from `signoff sim` at the corner named.
   so the readings moved by several microamperes. The bench now reads Iup - Idn with both sources
   pumping together, where dum stays at rest, and reads each source alone only for 20 ns at vcal
   to scale the result. The same core then reads 1.1 % before and 0.64 % after the trim at tt.
+
+- **Mismatch windows ran into the vctrl ramps.** Each 40 ns reading ended at the midpoint of the
+  next 2 ns ramp of vctrl, so it carried part of the instrument's charging current, about
+  -0.12 uA in the first five steps and +(1.1 V - vcal)·C/80 ns in the last, 1.2 % of Icp at vcal
+  0.6 V (design review RV1). The readings now end 5 ns before each ramp. Moved 5 ns earlier, they
+  then still changed by up to 30 nA, because each 0.1 V step disturbs the mirror gates through
+  the sources' gate-drain capacitance and vbp recovers through its diode with a time constant
+  of about 40 ns. Every step is held 200 ns now (300 ns for the first) and read from 150 ns,
+  which costs 0.6 us of each run, and the same reading moved 5 ns earlier changes by 2 to 7 nA.
+- **Readings of one code differed by 32 nA between vcal 0.6 and 1.1 V.** With the windows settled,
+  one seed at tt still read 64 and 96 nA at 0.8 V for the same code 17. Device bypass leaves
+  each reading 10 to 30 nA of numerical error, because the bypassed devices' currents are
+  extrapolated within the voltage tolerance. With bypass off the two runs agree within 0.2 nA
+  (`make cal-windows`). CI keeps bypass, which costs 0.06 % of Icp against the 2 % row and saves
+  about a third of each run.
 
 ## Phase detector
 
@@ -119,6 +156,30 @@ figures from `signoff sim` at the corner named.
   8.2 dB (ss_cold, code 31). The bench now reads that charge from vctrl's drift and takes its
   ripple out with the filter's impedance as built, because in lock it is zero, and prints the raw
   ripple and the charge beside the result (the note on the ripple run's accuracy).
+
+- **Jitter from one bias node and a trip-point stage.** The first estimate referred only the
+  PMOS bias node ni to the control input, while the footers' node nb carries about 210 against
+  42 nV/√Hz referred to vctrl at 1 MHz (design review RV3), and it integrated a trip-point
+  .noise of one stage, most of which a switching stage does not collect. The estimate now
+  weights ni, nb and their cross-spectrum by each node's own frequency sensitivity, and takes
+  the ring's part from the impulse sensitivity function (the note on the jitter check).
+- **Bias sensitivities off by a few percent.** The bias nodes settle over several ns after a
+  current step, and a least-squares fit of the frequency mixed that settling with the step. The
+  sensitivity is now the mean frequency over whole periods against the node's mean voltage over
+  the same span.
+- **ISF read-out windows picked up the next impulse.** Windows placed on the reference copy's
+  edges read a shifted copy's edge after the next impulse had started (19.6 ps spread at
+  ss_cold). They are placed on each copy's own edges, for a 0.2 to 0.6 ps spread. An impulse
+  at mid-swing could also make a node cross the level three times, so crossings of opposite
+  sense closer than an eighth of a period are dropped.
+- **Flicker near the harmonics left out.** Flicker first entered only through the ISF's mean,
+  but the footer's flicker at 100 MHz is still 30 % of its white level. It now also enters
+  through the ISF's Fourier coefficients, which raises the ring's part by 5 to 7 %.
+- **Transient-noise check stalled or kept one seed.** The seeded sources in the V-to-I stepped
+  the gate current of its input device, and vctrl came straight from an ideal source, so the run
+  stopped with "timestep too small". The control input is held at V96 through 10 MOhm on the
+  real loop filter. The header that signoff writes already sets the seed, and ngspice keeps the
+  first seed it reads, so the check writes its own header without that line.
 
 ## Whole loop
 

@@ -38,7 +38,10 @@ def environment():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "reltol": float(os.environ.get("SIGNOFF_RIPPLE_RELTOL", "1e-6")),
+        "balance_reltol": float(os.environ.get("SIGNOFF_BALANCE_RELTOL", "3e-6")),
         "step": float(os.environ.get("SIGNOFF_RIPPLE_STEP", "1e-9")),
+        "balance_stop": float(os.environ.get("SIGNOFF_BALANCE_STOP", "0.35e-6")),
+        "ripple_stop": float(os.environ.get("SIGNOFF_RIPPLE_STOP", "0.6e-6")),
     }
 
 
@@ -271,9 +274,9 @@ echo "mismatch_code31_na = $&mismatch"
 
 # SOURCES OF REF AND DIV
 
-def edge_sources(name, delay, vdd):
+def edge_sources(name, delay, vdd, width=41.5e-9):
     """A 12 MHz clock with 150 ps edges through 200 Ohm into an hd buffer."""
-    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.6e} 150p 150p 41.5n {PERIOD:.6e})\n"
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.6e} 150p 150p {width:.6e} {PERIOD:.6e})\n"
             f"r{name} {name}_src {name}_r 200\n"
             f"xb{name} {name}_r 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
 
@@ -347,17 +350,8 @@ write pair.raw {currents}
                        "current": measure.trace(waves, f"i(vctrl_{label})")[window]}
     time = time[window] - EDGE
 
-    # LEAD PULSES
-    # The lead's own current is the difference from the coincident pair. It lands where its
-    # centroid is, which the leading source's turn-on delays past the PFD's output edge.
-    leads = {}
-    for label in ("up_lead", "dn_lead"):
-        extra = runs[label]["current"] - runs[first]["current"]
-        charge = np.trapezoid(extra, time)
-        if abs(charge) < 0.2 * LEAD * 20e-6:
-            raise BenchError(f"pair deck: the {label} run adds only {charge * 1e15:.2f} fC")
-        centroid = np.trapezoid(extra * time, time) / charge
-        leads[label] = {"gain": abs(charge) / LEAD, "end": centroid + LEAD / 2}
+    leads = {label: lead_pulse(time, runs[label]["current"] - runs[first]["current"], sign, label)
+             for label, sign in (("up_lead", 1), ("dn_lead", -1))}
 
     delay = figure(figures, "delay_ps", "pair") * 1e-12
     reset = figure(figures, "reset_ps", "pair") * 1e-12
@@ -368,6 +362,26 @@ write pair.raw {currents}
                            "current": runs[label]["current"], "leads": leads}
     return pairs
 
+
+
+def lead_pulse(time, extra, sign, label):
+    """Charge a second of lead and where the lead pulse ends, from the current a lead adds.
+
+    The pulse lands where its centroid is, which the leading source's turn-on delays past the
+    PFD's output edge. A leading ref (sign +1) must add charge and a leading div (sign -1) take
+    it away, or the offsets that balance the ripple runs would step the wrong way.
+    """
+    time = np.asarray(time, dtype=float)
+    extra = np.asarray(extra, dtype=float)
+    if time.ndim != 1 or time.shape != extra.shape or time.size < 2 or not np.all(np.isfinite(extra)):
+        raise BenchError(f"pair deck: the {label} current is not a finite trace beside time")
+    charge = float(np.trapezoid(extra, time))
+    least = 0.2 * LEAD * 20e-6
+    if sign * charge < least:
+        raise BenchError(f"pair deck: the {label} run adds {charge * 1e15:+.2f} fC, "
+                         f"not {sign * least * 1e15:+.1f} fC or more")
+    centroid = float(np.trapezoid(extra * time, time)) / charge
+    return {"gain": abs(charge) / LEAD, "end": centroid + LEAD / 2}
 
 
 # FILTER AS BUILT
@@ -412,15 +426,74 @@ def pump_for(code, pumps, pairs, mismatch=None):
     time, switching = loop.switching_waveform(pair["time"], pair["current"], overlap, pair["reset"],
                                               pair["delay"])
     q_switch = float(np.trapezoid(switching, time))
-    # lead gain measured at the trim code, moved by half the change of mismatch at this code
-    shift = (overlap - pumps["mismatch"][pumps["trim"]]) / 2
+    # Lead gains are measured at the trim code. The DAC sits in the up source alone, so the
+    # change of mismatch at this code moves the up gain only.
+    shift = overlap - pumps["mismatch"][pumps["trim"]]
     leads = pair["leads"]
     return {"icp": pumps["icp"], "mismatch": overlap if mismatch is None else mismatch,
             "reset": pair["reset"], "delay": pair["delay"], "q_switch": q_switch,
             "switching_time": time, "switching_current": switching,
             "lead_gain_up": leads["up_lead"]["gain"] + shift,
-            "lead_gain_down": leads["dn_lead"]["gain"] - shift,
+            "lead_gain_down": leads["dn_lead"]["gain"],
             "lead_end_up": leads["up_lead"]["end"], "lead_end_down": leads["dn_lead"]["end"]}
+
+
+# LOOP MARGIN
+
+def loop_runs(env, ends=(0, 31)):
+    """The block runs that the loop's margin rests on, with pair copies at the end codes."""
+    vco = vco_run(env)
+    pumps = pump_dc_run(env, vco["v96"])
+    pairs = pulse_pair_run(env, vco["v96"], pumps["trim"], ends)
+    built = filter_run(env)
+    return vco, pumps, pairs, built
+
+
+def loop_for(vco, pumps, built):
+    return {"icp": pumps["icp"], "kvco": vco["kvco"], "n": DIVIDE, "f_ref": F_REF,
+            "r": built["r"], "c1": built["c1"], "c2": built["c2"]}
+
+
+def margin_figures(vco, pumps, pairs, built):
+    """The sampled loop's margin with the DC Icp and with each lead gain at the trim code.
+
+    The lower of them is judged, and its loop is returned for the loop-gain table.
+    """
+    base = loop_for(vco, pumps, built)
+    leads = pairs[pumps["trim"]]["leads"]
+    gains = {"icp": pumps["icp"], "lead_up": leads["up_lead"]["gain"], "lead_down": leads["dn_lead"]["gain"]}
+    found = loop.margins(base, gains)
+    _, _, pm_lead = loop.lower_margin({name: found[name] for name in ("lead_up", "lead_down")})
+    name, crossover_hz, pm_deg = loop.lower_margin(found)
+    return {
+        "loop": {**base, "icp": gains[name]},
+        "printed": {
+            "pm_deg": pm_deg,
+            "pm_lead_deg": pm_lead,
+            "pm_icp_deg": found["icp"][1],
+            "pm_lead_up_deg": found["lead_up"][1],
+            "pm_lead_down_deg": found["lead_down"][1],
+            "crossover_khz": crossover_hz / 1e3,
+            "crossover_icp_khz": found["icp"][0] / 1e3,
+            "icp_ua": pumps["icp"] * 1e6,
+            "lead_gain_up_ua": gains["lead_up"] * 1e6,
+            "lead_gain_down_ua": gains["lead_down"] * 1e6,
+            "kvco_mhz_per_v": vco["kvco"] / 1e6,
+            "v96_v": vco["v96"],
+            "trim": pumps["trim"],
+            "filter_r_kohm": built["r"] / 1e3,
+            "filter_c1_pf": built["c1"] * 1e12,
+            "filter_c2_pf": built["c2"] * 1e12,
+        },
+    }
+
+
+def print_figures(printed, bench):
+    for name, value in printed.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{bench} bench: {name} is not a finite number")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
 
 
 def cpu_seconds():

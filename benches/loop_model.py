@@ -10,72 +10,64 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from model import loop  # noqa: E402
 import measure  # noqa: E402
-from block_runs import (ANALYSIS_SECONDS, DIVIDE, F_REF, HARMONICS, STAGES, BenchError,  # noqa: E402
-                        cpu_seconds, environment, filter_run, pulse_pair_run, pump_dc_run, pump_for,
-                        vco_run)
-from noise_runs import noise_run  # noqa: E402
-from ripple_runs import locked_ripple, ripple_run  # noqa: E402
+from block_runs import (ANALYSIS_SECONDS, F_REF, HARMONICS, BenchError,  # noqa: E402
+                        cpu_seconds, environment, loop_for, loop_runs, margin_figures, print_figures,
+                        pump_for)
+from noise_runs import jitter_figures  # noqa: E402
+from ripple_runs import balanced_ripple  # noqa: E402
 
 
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
 
-    vco = vco_run(env)
-    pumps = pump_dc_run(env, vco["v96"])
-    pairs = pulse_pair_run(env, vco["v96"], pumps["trim"])
-    noise = noise_run(env, vco["v96"])
-    built = filter_run(env)
+    vco, pumps, pairs, built = loop_runs(env)
+    trim = pumps["trim"]
 
-    loop_parameters = {"icp": pumps["icp"], "kvco": vco["kvco"], "n": DIVIDE, "f_ref": F_REF,
-                       "r": built["r"], "c1": built["c1"], "c2": built["c2"]}
-    crossover_hz, pm_deg = loop.phase_margin(loop_parameters)
+    loop_parameters = loop_for(vco, pumps, built)
+    margin = margin_figures(vco, pumps, pairs, built)
 
-    # spur at the calibrated code, mismatch at lock from the curve
+    # MODEL AT THE TRIM CODE AND THE END CODES
     locked_mismatch = loop.interpolate_mismatch(pumps["curve_v"], pumps["curve_a"], vco["v96"])
-    calibrated = pump_for(pumps["trim"], pumps, pairs, locked_mismatch)
+    calibrated = pump_for(trim, pumps, pairs, locked_mismatch)
     ripple_cal = loop.ripple(calibrated, loop_parameters, HARMONICS)
     spur = loop.spur_dbc(vco["kvco"], abs(ripple_cal[0]), F_REF)
 
-    ends = {code: pump_for(code, pumps, pairs) for code in (0, 31)}
-    offsets = {code: loop.balancing_offset(pump) for code, pump in ends.items()}
-    model_ripple = {code: loop.ripple(pump, loop_parameters, HARMONICS) for code, pump in ends.items()}
+    labels = {"code0": 0, "code31": 31, "trim": trim}
+    models = {code: pump_for(code, pumps, pairs) for code in (0, 31)}
+    models.setdefault(trim, calibrated)
+    model_ripple = {label: loop.ripple(models[labels[label]], loop_parameters, HARMONICS)
+                    for label in ("code0", "code31")}
+    model_ripple["trim"] = ripple_cal
 
-    # jitter and phase noise, an estimate from .noise
-    ring_jitter = loop.ring_period_jitter(noise["stage_noise_v2"], vco["slew"], STAGES)
-    f_out = DIVIDE * F_REF
-    jitter, control_jitter = loop.jitter_estimate(ring_jitter, noise["control_freq"],
-                                                  noise["control_noise_v2"], loop_parameters, f_out)
+    # JITTER AND PHASE NOISE, AN ESTIMATE FROM .NOISE
+    jitter = jitter_figures(env, vco, loop_parameters)
 
-    runs = ripple_run(env, vco["v96"], offsets)
-    tran_ripple, residuals, raw_ripple = {}, {}, {}
-    for code, (phasors, slope) in runs.items():
-        direction = "up" if offsets[code] >= 0 else "down"
-        landing = max(offsets[code], 0.0) + ends[code][f"lead_end_{direction}"]
-        tran_ripple[code], residuals[code] = locked_ripple(phasors, slope, landing, built)
-        raw_ripple[code] = phasors
+    # TRANSISTOR RIPPLE, EACH CODE BALANCED BY ITS OWN OFFSET
+    runs = balanced_ripple(env, vco["v96"], models, built)
+    history = {label: runs[code] for label, code in labels.items()}
+    tran_ripple = {label: runs[code][-1]["corrected"] for label, code in labels.items()}
 
-    error = loop.error_db(abs(model_ripple[0][0]), abs(tran_ripple[0][0]))
-    difference_error = loop.error_db(abs(model_ripple[0][0] - model_ripple[31][0]),
-                                     abs(tran_ripple[0][0] - tran_ripple[31][0]))
+    error = loop.error_db(abs(model_ripple["code0"][0]), abs(tran_ripple["code0"][0]))
+    difference_error = loop.error_db(abs(model_ripple["code0"][0] - model_ripple["code31"][0]),
+                                     abs(tran_ripple["code0"][0] - tran_ripple["code31"][0]))
+    spur_tran = loop.spur_dbc(vco["kvco"], abs(tran_ripple["trim"][0]), F_REF)
+    worst_label, worst_correction = loop.worst({label: history[label][-1]["correction_db"] for label in labels})
 
     # FILES FOR THE DATASHEET
     folder = env["dir"]
     with open(folder / "ripple.csv", "w") as table:
-        table.write("harmonic,freq_hz,model_code0_uv,tran_code0_uv,model_code31_uv,tran_code31_uv\n")
+        table.write("harmonic,freq_hz," + ",".join(f"model_{label}_uv,tran_{label}_uv" for label in labels) + "\n")
         for index, k in enumerate(HARMONICS):
-            table.write(f"{k},{k * F_REF:.6g},{abs(model_ripple[0][index]) * 1e6:.4f},"
-                        f"{abs(tran_ripple[0][index]) * 1e6:.4f},{abs(model_ripple[31][index]) * 1e6:.4f},"
-                        f"{abs(tran_ripple[31][index]) * 1e6:.4f}\n")
-    offsets_hz = np.logspace(4, 8, 81)
-    s_phi, _, _ = loop.phase_noise(offsets_hz, f_out, ring_jitter, noise["control_freq"],
-                                   noise["control_noise_v2"], loop_parameters)
+            values = ",".join(f"{abs(model_ripple[label][index]) * 1e6:.4f},{abs(tran_ripple[label][index]) * 1e6:.4f}"
+                              for label in labels)
+            table.write(f"{k},{k * F_REF:.6g},{values}\n")
     with open(folder / "phase_noise.csv", "w") as table:
         table.write("offset_hz,dbc_per_hz\n")
-        for offset_hz, value in zip(offsets_hz, s_phi):
-            table.write(f"{offset_hz:.6g},{10 * math.log10(value / 2):.3f}\n")
+        for offset_hz, value in zip(jitter["offset_hz"], jitter["dbc_per_hz"]):
+            table.write(f"{offset_hz:.6g},{value:.3f}\n")
     freq_hz = np.logspace(3, math.log10(0.49 * F_REF), 200)
-    gain = loop.loop_gain_sampled(freq_hz, loop_parameters)
+    gain = loop.loop_gain_sampled(freq_hz, margin["loop"])
     with open(folder / "loop_gain.csv", "w") as table:
         table.write("freq_hz,mag_db,phase_deg\n")
         for f, value in zip(freq_hz, gain):
@@ -84,52 +76,46 @@ def main():
     # FIGURES
     printed = {
         "spur_dbc": spur,
+        "spur_tran_dbc": spur_tran,
+        "spur_error_db": abs(spur - spur_tran),
         "ripple_uv": abs(ripple_cal[0]) * 1e6,
-        "pm_deg": pm_deg,
-        "crossover_khz": crossover_hz / 1e3,
-        "jitter_ps": jitter * 1e12,
-        "jitter_ring_ps": ring_jitter * 1e12,
-        "jitter_control_ps": control_jitter * 1e12,
+        "pm_deg": margin["printed"]["pm_deg"],
+        **jitter["figures"],
         "ripple_error_db": error,
         "ripple_difference_error_db": difference_error,
-        "icp_ua": pumps["icp"] * 1e6,
-        "kvco_mhz_per_v": vco["kvco"] / 1e6,
-        "v96_v": vco["v96"],
-        "trim": pumps["trim"],
+        "residual_correction_db": worst_correction,
+        **margin["printed"],
         "mismatch_locked_na": locked_mismatch * 1e9,
         "mismatch_code0_na": pumps["mismatch"][0] * 1e9,
         "mismatch_code31_na": pumps["mismatch"][31] * 1e9,
         "qswitch_fc": calibrated["q_switch"] * 1e15,
-        "reset_ps": pairs[pumps["trim"]]["reset"] * 1e12,
-        "lead_gain_up_ua": calibrated["lead_gain_up"] * 1e6,
-        "lead_gain_down_ua": calibrated["lead_gain_down"] * 1e6,
+        "reset_ps": pairs[trim]["reset"] * 1e12,
         "lead_end_up_ps": calibrated["lead_end_up"] * 1e12,
         "lead_end_down_ps": calibrated["lead_end_down"] * 1e12,
-        "offset_code0_ps": offsets[0] * 1e12,
-        "offset_code31_ps": offsets[31] * 1e12,
-        "filter_r_kohm": built["r"] / 1e3,
-        "filter_c1_pf": built["c1"] * 1e12,
-        "filter_c2_pf": built["c2"] * 1e12,
-        "stage_noise_mv": math.sqrt(noise["stage_noise_v2"]) * 1e3,
         "stage_slew_v_per_ns": vco["slew"] / 1e9,
-        "model_code0_uv": abs(model_ripple[0][0]) * 1e6,
-        "tran_code0_uv": abs(tran_ripple[0][0]) * 1e6,
-        "model_code31_uv": abs(model_ripple[31][0]) * 1e6,
-        "tran_code31_uv": abs(tran_ripple[31][0]) * 1e6,
-        "tran_raw_code0_uv": abs(raw_ripple[0][0]) * 1e6,
-        "tran_raw_code31_uv": abs(raw_ripple[31][0]) * 1e6,
-        "residual_code0_fc": residuals[0] * 1e15,
-        "residual_code31_fc": residuals[31] * 1e15,
-        "model_difference_uv": abs(model_ripple[0][0] - model_ripple[31][0]) * 1e6,
-        "tran_difference_uv": abs(tran_ripple[0][0] - tran_ripple[31][0]) * 1e6,
-        "ngspice_s": sum(ANALYSIS_SECONDS.values()),
-        "ripple_run_s": ANALYSIS_SECONDS["ripple"],
-        "cpu_s": cpu_seconds(),
     }
-    for name, value in printed.items():
-        if not math.isfinite(value):
-            raise BenchError(f"model bench: {name} is not a finite number")
-        print(f"{name} = {value:.6g}")
+    for label, code in labels.items():
+        for number, run in enumerate(history[label], start=1):
+            printed[f"{label}_run{number}_offset_ps"] = run["offset"] * 1e12
+            printed[f"{label}_run{number}_charge_fc"] = run["charge"] * 1e15
+            printed[f"{label}_run{number}_charge_se_fc"] = run["spread"] * 1e15
+            printed[f"{label}_run{number}_raw_uv"] = abs(run["raw"][0]) * 1e6
+            printed[f"{label}_run{number}_correction_db"] = run["correction_db"]
+        printed[f"{label}_runs"] = len(history[label])
+        printed[f"{label}_model_offset_ps"] = loop.balancing_offset(models[code]) * 1e12
+        printed[f"{label}_balancing_offset_ps"] = history[label][-1]["offset"] * 1e12
+        printed[f"{label}_correction_db"] = history[label][-1]["correction_db"]
+        printed[f"model_{label}_uv"] = abs(model_ripple[label][0]) * 1e6
+        printed[f"tran_{label}_uv"] = abs(tran_ripple[label][0]) * 1e6
+    printed.update({
+        "model_difference_uv": abs(model_ripple["code0"][0] - model_ripple["code31"][0]) * 1e6,
+        "tran_difference_uv": abs(tran_ripple["code0"][0] - tran_ripple["code31"][0]) * 1e6,
+        **{f"{name}_run_s": seconds for name, seconds in ANALYSIS_SECONDS.items()},
+        "ngspice_s": sum(ANALYSIS_SECONDS.values()),
+        "cpu_s": cpu_seconds(),
+    })
+    print(f"# residual correction worst at {worst_label}")
+    print_figures(printed, "model")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan and who worked concrete cases by hand. A second reading of the
-plan added case SR1. A review of the first whole-loop cut added cases FC1 to FC6. Each row
-names the test or run that covers it.
+plan added case SR1. A review of the first whole-loop cut added cases FC1 to FC6, and a review
+of the first release, which read its netlists, benches and raw files and re-ran some decks,
+added cases RV1 to RV5 and PR2, PR5 and PR6. Each row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +152,86 @@ names the test or run that covers it.
      - The worst residual after the trim sat at vctrl 0.6 V at ss_cold (-0.70 uA), where the
        down source runs short of compliance, and the 1 % stretch row was missed there.
      - minor
-     - The layout keeps the down source's drain and cascode nodes short (nds 53 fF, ndn
-       13 fF extracted). The ``cal`` bench holds its first step, from vcal down to 0.6 V,
+     - The layout keeps the down source's drain and cascode nodes short (53 fF and 13 fF
+       extracted in that release). The ``cal`` bench holds its first step, from vcal down to 0.6 V,
        for 200 ns, because the reading 60 to 100 ns after that step had not settled.
-     - ``cal`` rows mismatch_pct and mismatch_stretch on the extracted core (the stretch row
-       is still missed, 1.71 % worst with 25 of 72 runs over 1 %, at vcal 0.6 V)
+     - ``cal`` rows mismatch_pct and mismatch_stretch on the extracted core. The 1.71 % worst
+       and the stretch misses of that release came from windows that ran into the vctrl
+       ramps (RV1).
+   * - RV1
+     - The ``cal`` bench read each 40 ns window up to the midpoint of the next vctrl ramp, so
+       every reading carried part of the instrument's charging current, +(1.1 V - vcal)·C/80 ns
+       in the last one, 1.2 % of Icp at vcal 0.6 V.
+     - serious
+     - Windows end 5 ns before each ramp, and each 0.1 V step is held 200 ns and read from
+       150 ns, after the mirror gates recover from the step.
+     - ``make cal-windows``: one code read at vcal 0.6 and 1.1 V, the readings within 20 nA
+       (0.2 nA with device bypass off, 9 and 32 nA with it on as in CI); ``cal`` figure
+       window_shift_na; rows mismatch_pct and mismatch_stretch over 72 runs
+   * - RV2
+     - The drivers' turn-off followed the supply. On the ss, -40 C die the pump's net switching
+       charge moved from about +2 fC at 1.62 V to -3.4 fC at 1.98 V, near 50 ps of offset at a
+       corner where CI never ran the loop.
+     - serious
+     - Every leg gate has a strong edge both ways, and interlocks make each out leg turn off
+       only once its dum leg conducts. cp_core is redrawn.
+     - ``charge`` bench (a pfd-driven pair at V96 on the extracted core), project row
+       ``switching_charge`` at most 1.5 fC on every process corner at 1.62 and 1.98 V;
+       ``make crossed-loop`` at ss -40 C 1.98 V and ff 85 C 1.62 V
+   * - RV3
+     - The jitter estimate referred only ni to the control input, while nb carries about
+       five times its noise referred to vctrl at 1 MHz, and the ring's part integrated a
+       trip-point .noise that a switching stage does not collect.
+     - serious
+     - Both bias nodes and their cross-spectrum enter, each weighted by its own frequency
+       sensitivity. The ring's part comes from the impulse sensitivity function and the
+       devices' .noise over the cycle.
+     - ``model`` row jitter_ps; ``make jitter-check`` against a seeded transient-noise run of
+       the VCO at tt
+   * - RV4
+     - The ripple run sat at the model's phase offset and took the residual net charge's
+       ripple out with the filter's impedance, a correction larger than the answer at ss_cold,
+       code 31.
+     - major
+     - A short run at the model's offset gives the balancing offset from the measured lead
+       gain, a second short run refines it, and a third run at the null of the two reads the
+       ripple. The net charge is read from both filter plates, and what correction remains is
+       printed.
+     - ``model`` rows ripple_agreement and ``ripple_difference`` on the balanced runs; project
+       rows ``ripple_residual`` (the residual correction, at most 0.3 dB) and
+       ``spur_trimmed_agreement`` (the searched code's transistor spur within 3 dB of the
+       model's); ``make ripple-accuracy`` at tt
+   * - RV5
+     - The margin used the DC Icp, not the measured lead gains. Eight seeds under-sampled the
+       comparator's offset row. The trimmed mismatch's drift over temperature was not
+       reported. Size comments disagreed with the drawn fingers. The filter's bottom-plate
+       parasitic sat on the wrong node, the top had no wire on vcap, dum or vctrl to the VCO,
+       and up and dn were loaded twice.
+     - minor
+     - Each is mended where it stands.
+     - ``model`` and ``margin`` print pm_lead_deg and pm_icp_deg and judge the lower;
+       ``cmp_offset`` over 16 seeds; ``drift`` bench, reported row ``mismatch_drift``; the
+       layout script reads its sizes from the netlist
+   * - PR2
+     - The model-moving fault reran the whole model bench, ripple runs and all, at every
+       corner, and more ripple runs would take the sign-off past its CPU budget.
+     - serious
+     - The locked rows name the ``model`` bench for spur, margin, jitter and ripple, so it keeps
+       them. A short ``margin`` bench gives the same margin, and the planted filter fault is
+       aimed at its project row.
+     - project row ``margin_pm``; planted fault ``filter_short_zero_resistor``; CPU time printed
+       by ``.ci/run``
+   * - PR5
+     - The switching-charge budget of +-1.5 fC was already missed by the drawn core (+2.13 fC
+       at ss_cold) and no step redrew it.
+     - major
+     - One measurement (the pfd-driven pair at V96 on the extracted core), the drivers
+       rebalanced and cp_core redrawn.
+     - as RV2
+   * - PR6
+     - A residual of 0.01 fC leaves about 0.4 uV of ripple, up to half of it at the trimmed
+       code. A 24-cycle tail after ready raises the offset's standard error at ss_cold.
+     - minor
+     - The residual correction is printed and held under 0.3 dB. The pll run ends 32
+       reference cycles after ready.
+     - project row ``ripple_residual``; ``pll`` spo_stderr_ps and spo_cycles

@@ -10,8 +10,9 @@ import numpy as np  # noqa: E402
 
 import plot_run  # noqa: E402
 
-HEADER = ("harmonic", "freq_hz", "model_code0_uv", "tran_code0_uv", "model_code31_uv", "tran_code31_uv")
-CODES = {"0": "tab:blue", "31": "tab:orange"}
+CODES = {"code0": ("code 0", "tab:blue"), "code31": ("code 31", "tab:orange"),
+         "trim": ("searched code", "tab:green")}
+HEADER = ("harmonic", "freq_hz", *(f"{kind}_{label}_uv" for label in CODES for kind in ("model", "tran")))
 
 
 def positive(values):
@@ -28,11 +29,11 @@ def draw(argv=None):
     figure, axes = plt.subplots(len(tables), 1, sharex=True, figsize=(6.4, 1.6 + 1.8 * len(tables)), dpi=100)
     for axis, (corner, table) in zip(np.atleast_1d(axes), tables.items()):
         mhz = np.array(table["freq_hz"]) / 1e6
-        for code, colour in CODES.items():
-            axis.plot(mhz, positive(table[f"model_code{code}_uv"]), "o-", color=colour,
-                      markerfacecolor="none", markersize=5, linewidth=0.8, label=f"model, code {code}")
-            axis.plot(mhz, positive(table[f"tran_code{code}_uv"]), "s", color=colour, markersize=3,
-                      label=f"transistors, code {code}")
+        for label, (name, colour) in CODES.items():
+            axis.plot(mhz, positive(table[f"model_{label}_uv"]), "o-", color=colour,
+                      markerfacecolor="none", markersize=5, linewidth=0.8, label=f"model, {name}")
+            axis.plot(mhz, positive(table[f"tran_{label}_uv"]), "s", color=colour, markersize=3,
+                      label=f"transistors, {name}")
         axis.set_yscale("log")
         axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
         axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
@@ -40,9 +41,9 @@ def draw(argv=None):
         axis.text(0.99, 0.92, corner, transform=axis.transAxes, ha="right", va="top", fontsize=9)
         axis.grid(alpha=0.3, which="both")
     first = np.atleast_1d(axes)[0]
-    first.legend(fontsize=7, ncol=2, loc="lower left")
-    first.set_title("Control ripple at the harmonics of 12 MHz, trim at codes 0 and 31\n"
-                    f"model against a transistor run of pfd, {source} and loop_filter", fontsize=9)
+    first.legend(fontsize=7, ncol=3, loc="lower left")
+    first.set_title("Control ripple at the harmonics of 12 MHz, trim at codes 0 and 31 and the searched code\n"
+                    f"model against balanced transistor runs of pfd, {source} and loop_filter", fontsize=9)
     np.atleast_1d(axes)[-1].set_xlabel("frequency (MHz)")
     return plot_run.save(figure, args.out)
 

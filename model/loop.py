@@ -115,6 +115,27 @@ def phase_margin(loop, sampled=True, points=2000):
     return crossover_hz, pm_deg
 
 
+def margins(loop, gains):
+    """Crossover and margin of the sampled loop with each pump gain in place of Icp."""
+    checked = require_positive(gains, list(gains))
+    return {name: phase_margin({**loop, "icp": gain}) for name, gain in zip(gains, checked)}
+
+
+def lower_margin(found):
+    # the loop's gain lies between the measured ones, so the lowest margin is the one judged
+    if not found:
+        raise ModelInputError("loop model: no margin to pick from")
+    for name, pair in found.items():
+        try:
+            crossover_hz, pm_deg = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise ModelInputError(f"loop model: margin {name} is not a crossover and a phase") from None
+        if not (math.isfinite(crossover_hz) and math.isfinite(pm_deg)):
+            raise ModelInputError(f"loop model: margin {name} is not a finite number")
+    name = min(found, key=lambda key: found[key][1])
+    return name, found[name][0], found[name][1]
+
+
 # PUMP CURRENT IN ONE REFERENCE CYCLE
 
 def lead_gains(pump):
@@ -136,6 +157,30 @@ def balancing_offset(pump):
     if q_locked <= 0:
         return -q_locked / up
     return -q_locked / down
+
+
+def rebalanced_offset(offset, charge, gain_up, gain_down):
+    """The offset that nulls a run's net charge a cycle, from the charge it left at its own offset.
+
+    The charge rises with the offset by the up source's lead gain where ref leads (offset > 0)
+    and by the down source's where div leads, so it is carried back to zero offset first.
+    """
+    offset, charge = require({"offset": offset, "charge": charge}, ["offset", "charge"])
+    up, down = require_positive({"gain_up": gain_up, "gain_down": gain_down}, ["gain_up", "gain_down"])
+    at_zero = charge - (up if offset > 0 else down) * offset
+    if at_zero <= 0:
+        return -at_zero / up
+    return -at_zero / down
+
+
+def correction_db(raw, corrected):
+    # what taking a residual charge's ripple out moved the figure by, as a magnitude
+    try:
+        sizes = {"raw": abs(complex(raw)), "corrected": abs(complex(corrected))}
+    except (TypeError, ValueError):
+        raise ModelInputError("loop model: a ripple to correct is not a number") from None
+    raw, corrected = require_positive(sizes, ["raw", "corrected"])
+    return abs(20 * math.log10(corrected / raw))
 
 
 def rectangle_harmonic(start, width, current, k, f_ref):
@@ -222,48 +267,8 @@ def worst(values, sense="max"):
     return name, values[name]
 
 
-# PHASE NOISE AND JITTER
-
-def ring_period_jitter(stage_noise_v2, slew_v_per_s, stages):
-    # Each of the 2 N stage transitions in a period adds an independent timing error
-    # sigma_v / slew, with sigma_v the stage's integrated output noise at its switching point.
-    stage_noise_v2, slew, stages = require_positive(
-        {"stage_noise": stage_noise_v2, "slew": slew_v_per_s, "stages": stages},
-        ["stage_noise", "slew", "stages"])
-    return math.sqrt(2 * stages * stage_noise_v2) / slew
-
+# NOISE TRANSFER
 
 def error_transfer(freq_hz, loop):
     # VCO noise reaches the output high-passed by 1/(1 + L), continuous loop
     return 1 / (1 + loop_gain_continuous(freq_hz, loop))
-
-
-def phase_noise(freq_hz, f_out, ring_jitter_s, control_freq_hz, control_noise_v2, loop):
-    """One-sided S_phi at the output (rad^2/Hz) from the ring's white jitter and the V-to-I."""
-    (kvco,) = require_positive(loop, ["kvco"])
-    control_freq_hz, control_noise_v2 = require_curve(control_freq_hz, control_noise_v2,
-                                                      "V-to-I noise referred to vctrl")
-    freq_hz = np.asarray(freq_hz, dtype=float)
-    # White period jitter sigma accumulates: L(f) = f0^3 sigma^2 / f^2, S_phi = 2 L
-    ring = 2 * f_out ** 3 * ring_jitter_s ** 2 / freq_hz ** 2
-    # Control noise is frequency noise Kvco^2 S_v, so S_phi = Kvco^2 S_v / f^2
-    control = kvco ** 2 * np.exp(np.interp(np.log(freq_hz), np.log(control_freq_hz),
-                                           np.log(control_noise_v2))) / freq_hz ** 2
-    return (ring + control) * np.abs(error_transfer(freq_hz, loop)) ** 2, ring, control
-
-
-def period_jitter(freq_hz, s_phi, f_out):
-    # A period is the difference of two edges one period apart: kernel 4 sin^2(pi f / f0)
-    kernel = 4 * np.sin(math.pi * freq_hz / f_out) ** 2
-    return math.sqrt(np.trapezoid(s_phi * kernel, freq_hz)) / (2 * math.pi * f_out)
-
-
-def jitter_estimate(ring_jitter_s, control_freq_hz, control_noise_v2, loop, f_out):
-    """Period jitter, rms, an estimate from .noise: the ring's part plus the V-to-I's."""
-    freq_hz = np.logspace(3, math.log10(f_out / 2), 600)
-    _, _, control = phase_noise(freq_hz, f_out, ring_jitter_s, control_freq_hz, control_noise_v2, loop)
-    control_closed = control * np.abs(error_transfer(freq_hz, loop)) ** 2
-    # The loop's suppression below crossover removes a negligible share of the ring's white
-    # period jitter, so that part is taken whole.
-    control_jitter = period_jitter(freq_hz, control_closed, f_out)
-    return math.sqrt(ring_jitter_s ** 2 + control_jitter ** 2), control_jitter

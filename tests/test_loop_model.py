@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from model import loop  # noqa: E402
 import block_runs  # noqa: E402
-import noise_runs  # noqa: E402
 import ripple_runs  # noqa: E402
 
 F_REF = 12e6
@@ -167,19 +166,6 @@ def test_error_db_is_symmetric():
     assert loop.error_db(1.0, 2.0) == pytest.approx(20 * math.log10(2))
 
 
-# JITTER
-
-def test_ring_jitter_against_hand_calculation():
-    assert loop.ring_period_jitter(1e-6, 1e9, 5) == pytest.approx(math.sqrt(10 * 1e-6) / 1e9)
-
-
-def test_white_ring_jitter_comes_back_from_its_phase_noise():
-    f_out, sigma = 96e6, 5e-12
-    freq_hz = np.logspace(2, 12, 20001)
-    s_phi = 2 * f_out ** 3 * sigma ** 2 / freq_hz ** 2
-    assert loop.period_jitter(freq_hz, s_phi, f_out) == pytest.approx(sigma, rel=0.02)
-
-
 # MISSING OR GARBLED INPUT
 
 def test_missing_kvco_is_named():
@@ -230,40 +216,65 @@ def test_ripple_phasors_recover_a_known_tone_under_drift():
     assert abs(phasors[1]) < 0.05e-6
 
 
-def filter_response_to_charge_train(charge, landing, r, c1, c2, stop=1.5e-6, points=150001):
-    """vctrl of R, C1, C2 when charge lands on it once a period, solved exactly between landings."""
+def filter_response_to_charge_train(charge, landing, r, c1, c2, stop=1.5e-6, points=150001, first=0.0):
+    """vctrl and nz of R, C1, C2 when charge lands on vctrl once a period, and first more with
+    the first landing, solved exactly between landings."""
     from scipy.linalg import expm
     system = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
     time = np.linspace(0, stop, points)
     step = expm(system * (time[1] - time[0]))
     state = np.array([0.85, 0.85])
-    volts = np.empty_like(time)
+    volts = np.empty((time.size, 2))
     arrivals = block_runs.EDGE + landing + block_runs.PERIOD * np.arange(40)
     next_arrival = 0
     for index, now in enumerate(time):
         if next_arrival < arrivals.size and now >= arrivals[next_arrival]:
-            state = state + np.array([charge / c2, 0.0])
+            state = state + np.array([(charge + (first if next_arrival == 0 else 0.0)) / c2, 0.0])
             next_arrival += 1
-        volts[index] = state[0]
+        volts[index] = state
         state = step @ state
-    return time, volts
+    return time, volts[:, 0], volts[:, 1]
 
 
 def test_locked_ripple_removes_a_residual_charge():
     built = {"r": R, "c1": C1, "c2": C2}
-    time, volts = filter_response_to_charge_train(0.5e-15, 1e-9, R, C1, C2)
-    phasors, slope = ripple_runs.ripple_phasors(time, volts)
     expected = 2 * F_REF * 0.5e-15 * abs(hand_impedance(F_REF, R, C1, C2))
-    assert abs(phasors[0]) == pytest.approx(expected, rel=0.02)
-    locked, residual = ripple_runs.locked_ripple(phasors, slope, 1e-9, built)
-    assert residual == pytest.approx(0.5e-15, rel=0.02)
-    assert abs(locked[0]) < 0.03 * expected
-    # a residual of the other sign leaves the same size, and is removed the same way
-    time, volts = filter_response_to_charge_train(-0.5e-15, 1e-9, R, C1, C2)
-    phasors, slope = ripple_runs.ripple_phasors(time, volts)
-    locked, residual = ripple_runs.locked_ripple(phasors, slope, 1e-9, built)
-    assert residual == pytest.approx(-0.5e-15, rel=0.02)
-    assert abs(locked[0]) < 0.03 * expected
+    for charge in (0.5e-15, -0.5e-15):
+        time, volts, nz = filter_response_to_charge_train(charge, 1e-9, R, C1, C2)
+        phasors, _ = ripple_runs.ripple_phasors(time, volts)
+        assert abs(phasors[0]) == pytest.approx(expected, rel=0.02)
+        residual, _ = ripple_runs.net_charge(time, volts, nz, built)
+        assert residual == pytest.approx(charge, rel=1e-3)
+        locked = ripple_runs.locked_ripple(phasors, residual, 1e-9, built)
+        assert abs(locked[0]) < 0.03 * expected
+
+
+def test_net_charge_skips_the_start_packet():
+    # 0.045 fC a cycle after a start packet of 1.25 fC more, run for 0.35 us as the balancing runs
+    built = {"r": R, "c1": C1, "c2": C2}
+    time, volts, nz = filter_response_to_charge_train(0.045e-15, 1e-9, R, C1, C2, stop=0.35e-6,
+                                                      points=35001, first=1.25e-15)
+    charge, spread = ripple_runs.net_charge(time, volts, nz, built)
+    assert charge == pytest.approx(0.045e-15, rel=1e-3)
+    assert spread < 1e-4 * 0.045e-15
+    # vctrl alone still carries the packet, as C2 shares it with C1
+    marks = block_runs.EDGE - 1e-9 + block_runs.PERIOD * np.arange(1, 5)
+    from_vctrl = np.diff(np.interp(marks, time, volts)) * (C1 + C2)
+    assert abs(from_vctrl[0] - 0.045e-15) > 0.1e-15
+    with pytest.raises(block_runs.BenchError, match="fewer than three cycles"):
+        ripple_runs.net_charge(time[time < 0.25e-6], volts[time < 0.25e-6], nz[time < 0.25e-6], built)
+
+
+@pytest.mark.parametrize("offset", [60e-12, -40e-12])
+def test_later_edge_at_edge_and_phase_from_ref(offset):
+    ref_at = ripple_runs.ref_edge(offset)
+    assert max(ref_at, ref_at + offset) == pytest.approx(block_runs.EDGE, abs=1e-18)
+    time = np.linspace(0, 0.6e-6, 120001)
+    omega = 2 * math.pi * F_REF
+    volts = 0.8 + 3e-6 * np.cos(omega * (time - ref_at) + 1.1)
+    phasors, _ = ripple_runs.ripple_phasors(time, volts, 4, ref_at)
+    assert abs(phasors[0]) == pytest.approx(3e-6, rel=1e-3)
+    assert np.angle(phasors[0]) == pytest.approx(1.1, abs=2e-3)
 
 
 def test_ripple_phasors_refuse_a_short_run():
@@ -272,21 +283,157 @@ def test_ripple_phasors_refuse_a_short_run():
         ripple_runs.ripple_phasors(time, np.zeros_like(time))
 
 
-def test_ring_stage_is_cut_from_the_vco(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(""".subckt vco vdd vss vctrl clk
-xph1 p1 ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
-xpi1 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ; wide
-xni1 r1 r5 s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xnf1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-xpi2 r2 r1 p2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-cw_ring1 r1 vss 2f
-.ends vco
-""")
-    stage = noise_runs.ring_stage_subckt(netlist)
-    assert "xpi1 out in p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15" in stage
-    assert "cw_ring1 out vss 2f" in stage
-    assert "xpi2" not in stage
-    netlist.write_text(netlist.read_text().replace("xnf1", "xnf9"))
-    with pytest.raises(block_runs.BenchError, match="xnf1"):
-        noise_runs.ring_stage_subckt(netlist)
+# BALANCING THE RIPPLE RUNS
+
+BUILT = {"r": R, "c1": C1, "c2": C2}
+
+
+def test_rebalancing_with_ref_leading():
+    # too little up charge at +50 ps: ref must lead by 0.11 fC / 55 uA = 2 ps more
+    offset = loop.rebalanced_offset(50e-12, -0.11e-15, 55e-6, 40e-6)
+    assert offset == pytest.approx(52e-12)
+
+
+def test_rebalancing_with_div_leading():
+    # too much up charge at -30 ps: div must lead by 0.1 fC / 50 uA = 2 ps more
+    offset = loop.rebalanced_offset(-30e-12, 0.1e-15, 70e-6, 50e-6)
+    assert offset == pytest.approx(-32e-12)
+
+
+def test_rebalancing_across_zero_uses_each_side_gain():
+    # +1 ps at 55 uA leaves 0.055 fC of the 0.11 fC, which div must lead by 1.1 ps at 50 uA to undo
+    assert loop.rebalanced_offset(1e-12, 0.11e-15, 55e-6, 50e-6) == pytest.approx(-1.1e-12)
+    assert loop.rebalanced_offset(-1e-12, -0.1e-15, 55e-6, 50e-6) == pytest.approx(1e-12)
+
+
+def charge_line(offset, at_zero=-3e-15, gain_up=56e-6, gain_down=51e-6):
+    return at_zero + (gain_up if offset > 0 else gain_down) * offset
+
+
+@pytest.mark.parametrize("at_zero", [-3e-15, 2e-15])
+def test_next_offset_lands_on_the_null_from_either_side(at_zero):
+    pump = {"lead_gain_up": 56e-6, "lead_gain_down": 51e-6}
+    start = 20e-12 if at_zero > 0 else -20e-12
+    runs = [{"offset": start, "charge": charge_line(start, at_zero)}]
+    offset = ripple_runs.next_offset(runs, pump)
+    assert abs(charge_line(offset, at_zero)) < 1e-21
+
+
+def test_next_offset_takes_the_secant_of_two_runs():
+    # the runs see 60 uA a second of lead where the pair run measured 50 uA
+    pump = {"lead_gain_up": 50e-6, "lead_gain_down": 50e-6}
+    last = {"offset": 50e-12, "charge": 0.01e-15}
+    first = {"offset": 40e-12, "charge": 0.01e-15 - 60e-6 * 10e-12}
+    assert ripple_runs.next_offset([first, last], pump) == pytest.approx(50e-12 - 0.01e-15 / 60e-6)
+    # a secant beyond a factor of two of the measured gain is not trusted
+    first["charge"] = 0.01e-15 - 200e-6 * 10e-12
+    assert ripple_runs.next_offset([first, last], pump) == pytest.approx(50e-12 - 0.01e-15 / 50e-6)
+
+
+def test_lead_pulse_gain_end_and_sign():
+    time = np.linspace(0, 5e-9, 50001)
+    pulse = np.where((time >= 0.9e-9) & (time < 1.0e-9), 55e-6, 0.0)
+    lead = block_runs.lead_pulse(time, pulse, 1, "up_lead")
+    assert lead["gain"] == pytest.approx(55e-6, rel=1e-3)
+    assert lead["end"] == pytest.approx(1.0e-9, abs=1e-12)
+    assert block_runs.lead_pulse(time, -pulse, -1, "dn_lead")["gain"] == pytest.approx(55e-6, rel=1e-3)
+    with pytest.raises(block_runs.BenchError, match="dn_lead"):
+        block_runs.lead_pulse(time, pulse, -1, "dn_lead")
+    with pytest.raises(block_runs.BenchError, match="up_lead"):
+        block_runs.lead_pulse(time, -pulse, 1, "up_lead")
+
+
+def test_correction_db_in_both_orders():
+    assert loop.correction_db(2.0, 1.0) == pytest.approx(20 * math.log10(2))
+    assert loop.correction_db(1.0, 2.0) == pytest.approx(20 * math.log10(2))
+    assert loop.correction_db(1 + 1j, 1.0) == pytest.approx(10 * math.log10(2))
+
+
+def test_residual_correction_of_a_tone_and_a_charge_train():
+    # 2 uV of ripple of its own, and 0.04 fC a cycle of net charge landing 1 ns after ref
+    time, volts, nz = filter_response_to_charge_train(0.04e-15, 1e-9, R, C1, C2)
+    omega = 2 * math.pi * F_REF
+    tone = 2e-6 * np.cos(omega * (time - block_runs.EDGE) + 0.3)
+    phasors, _ = ripple_runs.ripple_phasors(time, volts + tone)
+    charge, _ = ripple_runs.net_charge(time, volts + tone, nz, BUILT)
+    corrected = ripple_runs.locked_ripple(phasors, charge, 1e-9, BUILT)
+    assert charge == pytest.approx(0.04e-15, rel=0.03)
+    assert abs(corrected[0]) == pytest.approx(2e-6, rel=0.01)
+    left = 2 * F_REF * 0.04e-15 * np.exp(-1j * omega * 1e-9) * hand_impedance(F_REF, R, C1, C2)
+    expected = 20 * math.log10(abs(2e-6 * np.exp(0.3j) + left) / 2e-6)
+    assert loop.correction_db(phasors[0], corrected[0]) == pytest.approx(abs(expected), abs=0.02)
+    assert abs(expected) > 0.5
+
+
+def test_garbled_balancing_inputs_fail():
+    with pytest.raises(loop.ModelInputError, match="gain_up"):
+        loop.rebalanced_offset(10e-12, 0.1e-15, "lots", 50e-6)
+    with pytest.raises(loop.ModelInputError, match="charge"):
+        loop.rebalanced_offset(10e-12, float("nan"), 55e-6, 50e-6)
+    with pytest.raises(loop.ModelInputError, match="missing input lead_gain_down"):
+        ripple_runs.next_offset([{"offset": 0.0, "charge": 0.0}], {"lead_gain_up": 5e-5})
+    with pytest.raises(loop.ModelInputError, match="raw"):
+        loop.correction_db(0.0, 1e-6)
+    with pytest.raises(loop.ModelInputError, match="not a number"):
+        loop.correction_db("some", 1e-6)
+
+
+# MARGIN FROM ICP AND FROM THE LEAD GAINS
+
+def test_lower_margin_in_both_orders():
+    one = {"icp": (1.07e6, 57.2), "lead_up": (1.20e6, 56.2)}
+    other = {"lead_up": (1.20e6, 56.2), "icp": (1.07e6, 57.2)}
+    assert loop.lower_margin(one) == ("lead_up", 1.20e6, 56.2)
+    assert loop.lower_margin(other) == ("lead_up", 1.20e6, 56.2)
+
+
+def margin_inputs(icp, gain_up, gain_down):
+    vco = {"kvco": 200e6, "v96": 0.82}
+    pumps = {"icp": icp, "trim": 17}
+    pairs = {17: {"leads": {"up_lead": {"gain": gain_up}, "dn_lead": {"gain": gain_down}}}}
+    return vco, pumps, pairs, BUILT
+
+
+def test_margin_judges_the_lead_gain_when_it_is_larger():
+    margin = block_runs.margin_figures(*margin_inputs(50e-6, 57e-6, 52e-6))
+    figures = margin["printed"]
+    assert figures["pm_lead_deg"] < figures["pm_icp_deg"]
+    assert figures["pm_deg"] == figures["pm_lead_deg"] == figures["pm_lead_up_deg"]
+    assert margin["loop"]["icp"] == 57e-6
+
+
+def test_margin_judges_icp_when_it_is_larger():
+    margin = block_runs.margin_figures(*margin_inputs(50e-6, 44e-6, 46e-6))
+    figures = margin["printed"]
+    assert figures["pm_icp_deg"] < figures["pm_lead_deg"]
+    assert figures["pm_deg"] == figures["pm_icp_deg"]
+    assert figures["pm_lead_deg"] == figures["pm_lead_down_deg"]
+    assert margin["loop"]["icp"] == 50e-6
+
+
+def test_margin_with_twice_the_gain_falls_by_degrees():
+    single = block_runs.margin_figures(*margin_inputs(50e-6, 50e-6, 50e-6))["printed"]["pm_deg"]
+    double = block_runs.margin_figures(*margin_inputs(50e-6, 100e-6, 50e-6))["printed"]["pm_deg"]
+    assert single - double > 5
+
+
+def test_garbled_margins_fail():
+    with pytest.raises(loop.ModelInputError, match="no margin"):
+        loop.lower_margin({})
+    with pytest.raises(loop.ModelInputError, match="lead_up"):
+        loop.lower_margin({"icp": (1e6, 57.0), "lead_up": (1e6, float("nan"))})
+    with pytest.raises(loop.ModelInputError, match="lead_down"):
+        block_runs.margin_figures(*margin_inputs(50e-6, 57e-6, "none"))
+
+
+def test_end_code_moves_the_up_lead_gain_alone():
+    time = np.linspace(0, 3e-9, 301)
+    pair = {"time": time, "current": np.zeros_like(time), "reset": 1e-9, "delay": 0.5e-9,
+            "leads": {"up_lead": {"gain": 55e-6, "end": 0.9e-9}, "dn_lead": {"gain": 52e-6, "end": 0.8e-9}}}
+    pumps = {"icp": 50e-6, "trim": 17, "mismatch": {17: 0.1e-6, 0: -4.1e-6, 31: 3.6e-6}}
+    pairs = {17: pair, 0: pair, 31: pair}
+    low = block_runs.pump_for(0, pumps, pairs)
+    high = block_runs.pump_for(31, pumps, pairs)
+    assert low["lead_gain_up"] == pytest.approx(50.8e-6)
+    assert high["lead_gain_up"] == pytest.approx(58.5e-6)
+    assert low["lead_gain_down"] == high["lead_gain_down"] == pytest.approx(52e-6)

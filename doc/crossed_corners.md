@@ -16,9 +16,9 @@ with the specification's limits and those of the project's own rows. It is kept 
 would come along. CI does not run it. `make crossed` does.
 
 The devices are nominal. The seeded mismatch runs of the calibration and comparator offset rows
-stay at the three locked corners. The whole loop (pll) is not run here, because it takes about 35
-CPU-minutes a corner, and the loop model does not exist yet, so the loop's phase margin, spur and
-jitter at these corners are not known.
+stay at the three locked corners. The whole loop (pll) takes about 35 CPU-minutes a corner, so it
+runs only at the two crossed supply corners (last section). The loop model is not run at the
+crossed corners, so the loop's phase margin, spur and jitter there are not known.
 
 ## Run
 

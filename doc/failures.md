@@ -156,6 +156,21 @@ figures from `signoff sim` at the corner named.
   8.2 dB (ss_cold, code 31). The bench now reads that charge from vctrl's drift and takes its
   ripple out with the filter's impedance as built, because in lock it is zero, and prints the raw
   ripple and the charge beside the result (the note on the ripple run's accuracy).
+- **That correction was as large as the answer.** At ss_cold, code 31 the correction took the
+  ripple from 15.98 to 6.38 uV (design review RV4). Each code is now run at its own balancing
+  offset: a short run at the model's offset reads the net charge, the measured lead gain turns it
+  into an offset step, a second short run refines it, and the ripple is read at the null of the
+  two. The correction that remains is 0.003 to 0.12 dB in the runs made while designing.
+- **End-code lead gains split the mismatch change across both sources.** The DAC sits in the up
+  source alone, so only the up lead gain moves with the code. Splitting the change missed the
+  first step by up to 7 %.
+- **Net charge read from vctrl's drift was biased by a start packet.** With the redrawn drivers
+  the first edges put about 1.25 fC more into the filter, which vctrl alone shows for four more
+  cycles. At ss_cold, code 31 it read 0.015 fC where the filter held 0.045 fC, and the residual
+  correction read 0.40 dB. The charge is read from C1·v(nz) + C2·v(vctrl) now.
+- **Balanced runs over their CPU budget.** The first balanced form took 578 to 919 CPU-s a
+  corner. Short balancing runs at reltol 3e-6 (0.35 us) and a 0.6 us reading run, with the later
+  edge of every copy aligned, give 433 to 451 CPU-s.
 
 - **Jitter from one bias node and a trip-point stage.** The first estimate referred only the
   PMOS bias node ni to the control input, while the footers' node nb carries about 210 against

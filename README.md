@@ -91,30 +91,28 @@ the pll bench's accuracy). No tight run has been made at ff_hot.
 
 The model bench at each corner, from the same run. It measures every parameter itself: Icp, the
 mismatch against vctrl at the code that its own trim search gives (a DC search with the
-comparator's offset neglected), the switching charge of a pfd-driven pulse pair, Kvco and V96,
-the filter as built, and .noise of a ring stage and of the V-to-I. Its ripple run holds pfd, the
-extracted cp_core and loop_filter at codes 0 and 31 for 1.5 us at reltol 1e-6, with ref and div
-from sources at the model's balancing phase offset. That offset leaves a small net charge in each
-cycle, whose own ripple is taken out with the filter's impedance as built, because in lock that
-charge is zero (the note on the ripple run's accuracy). The run's ripple before that step is
-given too.
+comparator's offset neglected), the switching charge and lead gains of a pfd-driven pulse pair,
+Kvco and V96, and the filter as built. The margin is taken from the DC Icp and from the measured
+lead gains, and the lower is judged. The jitter is an estimate from .noise. Its ring part comes
+from the impulse sensitivity function (charge impulses injected over the cycle in a transient of
+the VCO) with each ring device's noise from .noise at 64 points of the cycle, and its control
+part from the noise of both bias nodes, ni and nb, with their cross-spectrum, each weighted by its
+own frequency sensitivity (the note on the jitter check). The ripple runs hold pfd, the extracted
+cp_core and loop_filter at codes 0 and 31 and at the searched code. Each code is run at its own
+balancing phase offset: a short run at the model's offset reads the net charge from both filter
+plates, the measured lead gain turns it into an offset step, a second short run refines it, and
+a third run at the null of the two reads the ripple at reltol 1e-6 (the note on the ripple run's
+accuracy). What net charge remains is taken out with the filter's impedance, and that correction
+is held under 0.3 dB.
 
-| Corner | Icp (uA) | Kvco (MHz/V) | Trim | Switching charge (fC) | Ripple at the trim (uV) | Spur (dBc) | Crossover (kHz) | PM (deg) | Jitter (ps) | Code 0: model, transistors, before the step (uV) | Code 31: model, transistors, before the step (uV) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50.08 | 208.7 | 17 | -0.80 | 0.89 | -102.2 | 1067 | 57.3 | 10.0 | 5.00, 5.13, 7.44 | 2.58, 2.55, 4.18 | 360 |
-| ss_cold | 50.16 | 201.8 | 18 | +2.13 | 0.68 | -104.8 | 1097 | 56.7 | 7.1 | 6.58, 6.29, 7.87 | 6.20, 6.38, 15.98 | 358 |
-| ff_hot | 49.88 | 190.4 | 16 | +0.74 | 0.47 | -108.6 | 905 | 56.2 | 16.3 | 1.71, 1.81, 4.73 | 2.93, 2.91, 7.31 | 338 |
-
-The model's trim search gives 18 at ss_cold where cal_ctrl's search in the whole loop ends on 19;
-the two agree at tt and ff_hot. Halving the ripple run's tolerances moves it by 0.004 and 0.006 dB
-at tt (`make -j2 ripple-accuracy`, recorded in the note on the ripple run's accuracy).
+@@MODEL_TABLE@@
 
 Four planted faults were caught in the same run: the shortened PFD reset
 (`tests/faults/pfd_short_reset.patch`) by the pfd_reset row, the filter's zero resistor drawn a
-tenth of its length (`tests/faults/filter_short_zero_resistor.patch`) by the model's pm_deg row,
-the half-LSB unit left off so that the search truncates (`tests/faults/cal_half_unit_off.patch`)
-by logic_failures, and a DAC finger wired to the wrong net (`tests/faults/dac_lsb_wrong_net.patch`)
-by LVS in `signoff/cp_core.toml`.
+tenth of its length (`tests/faults/filter_short_zero_resistor.patch`) by the margin_pm row of the
+short `margin` bench, the half-LSB unit left off so that the search truncates
+(`tests/faults/cal_half_unit_off.patch`) by logic_failures, and a DAC finger wired to the wrong net
+(`tests/faults/dac_lsb_wrong_net.patch`) by LVS in `signoff/cp_core.toml`.
 
 CPU time, as `.ci/run` printed it: pll 2002 to 2124 s a corner, against a budget of 20 minutes;
 cal 2272 s over its 72 runs; model 338 to 360 s a corner; flow 195 s; logic 20 s. Benches took
@@ -169,6 +167,9 @@ make lock             # builds cal_ctrl and the extracted core, runs the whole l
 make test             # builds cal_ctrl and runs the tests of the model, the measurement code and scripts
 make extract          # draws cp_core, extracts it through signoff and merges its fingers
 make crossed          # the block benches at the crossed corners (about 7 minutes on 2 cores)
+make -j2 crossed-loop # the whole loop on the ss, -40 C die at 1.98 V and the ff, 85 C die at 1.62 V
+make cal-windows      # one trim code read at vcal 0.6 and 1.1 V, with device bypass on and off
+make jitter-check     # the jitter estimate against a seeded transient-noise run of the VCO at tt
 make -j2 pll-accuracy # the pll bench at tt at CI's options and at tight ones, side by side
 make -j2 ripple-accuracy # the model bench at tt at reltol 1e-6 and with its tolerances halved
 make logic            # cal_ctrl's self-checking bench (Verilator) and reset test (Icarus)

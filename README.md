@@ -140,12 +140,12 @@ none, and the VCO's current comes from its control voltage and a bleed resistor.
 | `layout/` | the Magic script that draws cp_core from the kit's device generators |
 | `rtl/` | `cal_ctrl.sv` and its co-simulation wrapper |
 | `model/` | the loop model (`loop.py`): filter, sampled loop gain, ripple, spur and jitter |
-| `benches/` | ngspice decks, one a bench, the measurement code they call, the model bench (`loop_model.py`) and cal_ctrl's own testbenches (`logic/`) |
+| `benches/` | ngspice decks, one a bench, the measurement code they call, the command benches (`loop_model.py` for the model, `margin.py`, `charge.py`, `drift.py`) with the block, noise and ripple runs they share, the jitter check's configuration, and cal_ctrl's own testbenches (`logic/`) |
 | `flow/` | cal_ctrl's configuration and constraints for the stock OpenROAD flow, and the script that runs it |
 | `signoff/` | the sign-off configurations (`sitclk.toml`, and `cp_core.toml` for the drawn core), the locked limits and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
-| `scripts/` | the merge of the extracted core's fingers, the accuracy comparisons of the pll bench and of the ripple run, and the CPU-time summary of a sign-off run |
-| `doc/` | datasheet and its plot scripts, cal_ctrl, layout, crossed corners, pll and ripple accuracy, design review, design failures |
+| `scripts/` | the merge of the extracted core's fingers, the accuracy comparisons of the pll bench and of the ripple run, the comparison of one trim code's mismatch readings at two calibration voltages, and the CPU-time summary of a sign-off run |
+| `doc/` | datasheet and its plot scripts, cal_ctrl, layout, crossed corners, mismatch readings, pll and ripple accuracy, jitter check, design review, design failures |
 | `tests/` | tests of the model, the measurement code and scripts, and the planted faults (`tests/faults/`); the tests make their own signals, so no input files are kept |
 
 ## Tools

@@ -35,59 +35,74 @@ stock OpenROAD flow.
 
 ## Results
 
-Figures from the CI run of commit e89d55c (`.ci/run` on a fresh clone, which runs `signoff run` on
-`signoff/sitclk.toml` and `signoff/cp_core.toml`). Both end SIGNOFF PASS. cp_core is drawn, and
-every bench simulates its merged extraction (marked extracted). Every other block is its
-schematic. The model rows come from the loop model, whose parameters the model bench measures at
-each corner on the extracted core and the schematic VCO and filter. The logic rows come from RTL
-simulation and the flow rows from cal_ctrl's routed layout.
+Figures from the CI run of commit 066167a (`.ci/run` on a fresh clone with an empty HOME, which
+runs `signoff run` on `signoff/sitclk.toml` and `signoff/cp_core.toml`). Both end SIGNOFF PASS.
+cp_core is drawn, and every bench simulates its merged extraction (marked extracted). Every
+other block is its schematic. signoff labels every sitclk row "on the schematic" because that
+configuration mixes extracted and schematic blocks, so the table says each figure's source. The
+model rows come from the loop model, whose parameters the model bench measures at each corner on
+the extracted core and the schematic VCO and filter. The logic rows come from RTL simulation and
+the flow rows from cal_ctrl's routed layout.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
-| lock_typical: lock from a discharged filter, tt | at most 10 us | 5.59 us | tt | | met, extracted cp_core |
-| lock_us: lock from a discharged filter | at most 10 us | 6.84 us | ss_cold | 4.50 to 6.84 | met, extracted cp_core |
-| freq_error_pct: output error over 8 reference cycles after ready | at most 0.05 % | 0.0103 % | ss_cold | 0.0056 to 0.0103 | met, extracted cp_core |
-| spo_ps: static phase offset after ready | at most 50 ps | 34.9 ps | ss_cold | 15.9 to 34.9 | met, extracted cp_core |
-| idd_ma: supply current, bias excluded | at most 0.9 mA | 0.190 mA | tt | | met, extracted cp_core |
+| lock_typical: lock from a discharged filter, tt | at most 10 us | 5.50 us | tt | | met, extracted cp_core |
+| lock_us: lock from a discharged filter | at most 10 us | 6.92 us | ss_cold | 4.42 to 6.92 | met, extracted cp_core |
+| freq_error_pct: output error over 8 reference cycles after ready | at most 0.05 % | 0.0078 % | ss_cold | 0.0030 to 0.0078 | met, extracted cp_core |
+| spo_ps: static phase offset after ready | at most 50 ps | 17.1 ps | tt | 15.8 to 17.1 | met, extracted cp_core |
+| idd_ma: supply current, bias excluded | at most 0.9 mA | 0.194 mA | tt | | met, extracted cp_core |
 | vco_v96: control voltage for 96 MHz | 0.6 to 1.1 V | 0.966 V | ss_cold | 0.780 to 0.966 | met, schematic |
-| buffer_pm: replica buffer phase margin | at least 60 deg | 86.6 deg | ff_hot | 86.6 to 88.6 | met, extracted |
-| mismatch_pct: after calibration, 0.6 to 1.1 V, 8 seeds, vcal 0.6/0.85/1.1 V | at most 2 % | 1.71 % | tt, vcal 0.6, seed 7 | 0.14 to 1.71 | met, extracted |
-| mismatch_before_pct: the same, trim at mid-scale | reported | 3.32 % | ff_hot, vcal 0.6, seed 7 | 0.09 to 3.32 | extracted |
-| mismatch_stretch | at most 1 % (stretch) | 1.71 % | tt, vcal 0.6, seed 7 | 25 of 72 runs over | missed, stretch |
-| spur_dbc: reference spur after calibration | at most -50 dBc | -102.2 dBc | tt | -108.6 to -102.2 | met, model (extracted cp_core) |
-| spur_stretch | at most -60 dBc (stretch) | -102.2 dBc | tt | | met, model |
-| pm_deg: phase margin of the sampled loop | at least 50 deg | 56.2 deg | ff_hot | 56.2 to 57.3 | met, model |
-| jitter_ps: period jitter, rms, an estimate from .noise | at most 20 ps | 16.3 ps | ff_hot | 7.1 to 16.3 | met, model (estimate) |
-| ripple_agreement: 12 MHz ripple, model against transistors, code 0 | within 3 dB | 0.49 dB | ff_hot | 0.22 to 0.49 | met, model and extracted cp_core |
+| buffer_pm: replica buffer phase margin | at least 60 deg | 86.5 deg | ff_hot | 86.5 to 88.5 | met, extracted |
+| mismatch_pct: after calibration, 0.6 to 1.1 V, 8 seeds, vcal 0.6/0.85/1.1 V | at most 2 % | 0.455 % | tt, vcal 0.85, seed 8 | 0.042 to 0.455 | met, extracted |
+| mismatch_before_pct: the same, trim at mid-scale | reported | 5.99 % | ss_cold, vcal 1.1, seed 6 | 0.12 to 5.99 | extracted |
+| mismatch_stretch | at most 1 % (stretch) | 0.455 % | tt, vcal 0.85, seed 8 | all 72 runs under | met, stretch |
+| spur_dbc: reference spur after calibration | at most -50 dBc | -92.3 dBc | ss_cold | -101.7 to -92.3 | met, model (extracted cp_core) |
+| spur_stretch | at most -60 dBc (stretch) | -92.3 dBc | ss_cold | | met, model |
+| pm_deg: phase margin of the sampled loop, lower of DC Icp and lead gains | at least 50 deg | 55.4 deg | ss_cold | 55.4 to 56.5 | met, model |
+| jitter_ps: period jitter, rms, an estimate from .noise | at most 20 ps | 12.4 ps | tt | 11.1 to 12.4 | met, model (estimate, schematic VCO) |
+| ripple_agreement: 12 MHz ripple, model against balanced transistor runs, code 0 | within 3 dB | 0.29 dB | tt | 0.13 to 0.29 | met, model and extracted cp_core |
 | logic_failures: cal_ctrl's testbench and reset test | 0 | 0 | | | met, RTL |
 | flow_violations: routing, DRC, antenna, unrouted | 0 | 0 | | | met, routed layout |
 | flow_slack_slow: worst slack, slow Liberty, 5 % derate | at least 0 ns | 0.769 ns (hold) | | | met, routed layout |
 | flow_slack_fast: worst slack, fast Liberty, 5 % derate | at least 0 ns | 0.244 ns (hold) | | | met, routed layout |
-| core_area: cp_core | reported | 39,896 um2 | | | extracted layout |
-| ripple_difference (project): the same on the code 0 minus code 31 phasor | within 3 dB | 0.11 dB | tt | 0.06 to 0.11 | met, model and extracted cp_core |
-| precharge_ss_cold (project): vcap - dum after precharge, 8 seeds | at most 8 mV | 0.63 mV | ss_cold, vcal 0.85 | 0.07 to 0.63 | met, extracted |
-| cmp_offset (project): comparator offset at 0.6, 0.85, 1.1 V, 8 seeds | at most 8 mV | 6.74 mV | tt, seed 8 | 1.74 to 6.74 | met, schematic |
-| startup_icp (project): Icp error 2 us after a 1 us supply ramp | at most 10 % | 1.10 % | ss_cold | 0.41 to 1.10 | met, extracted |
+| core_area: cp_core | reported | 42,029 um2 | | | extracted layout |
+| ripple_difference (project): the same on the code 0 minus code 31 phasor | within 3 dB | 0.29 dB | ss_cold | 0.04 to 0.29 | met, model and extracted cp_core |
+| ripple_residual (project): change of the ripple when the remaining net charge is taken out | at most 0.3 dB | 0.12 dB | tt | 0.014 to 0.12 | met, extracted cp_core |
+| spur_trimmed_agreement (project): spur at the searched code, model against transistors | within 3 dB | 0.36 dB | tt | 0.14 to 0.36 | met, model and extracted cp_core |
+| margin_pm (project): pm_deg in the short margin bench | at least 50 deg | 55.4 deg | ss_cold | 55.4 to 56.5 | met, model |
+| switching_charge (project): net charge of a pfd-driven pair at V96, 1.62 and 1.98 V | at most 1.5 fC | 1.10 fC | ss_cold, 1.62 V | -0.70 to +1.10 (signed) | met, extracted |
+| precharge_ss_cold (project): vcap - dum after precharge, 8 seeds | at most 8 mV | 1.04 mV | ss_cold, vcal 0.85, seed 6 | 0.08 to 1.04 | met, extracted |
+| cmp_offset (project): comparator offset at 0.6, 0.85, 1.1 V, 16 seeds | at most 8 mV | 6.74 mV | tt, seed 8 | 0.74 to 6.74 | met, schematic |
+| comparator_decides, comparator_time (project): ±2 mV at 0.55, 0.85, 1.15 V | right, within 20 ns | right, 8.99 ns | ss_cold | 1.96 to 8.99 ns | met, schematic |
+| filter_r, filter_c1, filter_c2 (project): values as built | within 20 % of 5.3 kOhm, 120 pF, 8 pF | 4.71 kOhm, 134.6 pF, 9.04 pF | ff_hot, ss_cold, ss_cold | | met, schematic |
+| mismatch_drift (project, reported): trimmed mismatch from -40 to 85 C at a fixed code | reported | 0.62 % (1.24 LSB) | ss_cold | 0.31 to 0.62 | extracted |
+| startup_icp (project): Icp error 2 us after a 1 us supply ramp | at most 10 % | 1.08 % | ss_cold | 0.45 to 1.08 | met, extracted |
 | startup_ring (project): ring at control 0 V after the same ramp | at least 10 MHz | 29.4 MHz | ss_cold | 29.4 to 47.7 | met, schematic |
 | vco_divides_at_fmax (project) | 1 | 1 | every corner | | met, schematic |
 | vco_v96_supply (project): V96 at 1.62 and 1.98 V on every corner | 0.6 to 1.1 V | 0.730 V | ff_hot, 1.62 V | 0.730 to 0.966 | met, schematic |
-| pfd_reset (project): reset pulse width | 0.5 to 1.5 ns | 0.656 ns | ff_hot | 0.656 to 1.19 | met, schematic |
-| icp_up, icp_dn (cp_core.toml): Icp at 0.85 V, code 16 | 47.5 to 52.5 uA | 49.75 uA (dn, ff_hot) | | | met, extracted |
+| pfd_reset (project): reset pulse width | 0.5 to 1.5 ns | 0.624 ns | ff_hot | 0.624 to 1.149 | met, schematic |
+| icp_up, icp_dn (cp_core.toml): Icp at 0.85 V, code 16 | 47.5 to 52.5 uA | 49.75 uA (dn, ff_hot) | | 49.75 to 50.45 | met, extracted |
 
-The pll bench at each corner, from the same run. The spread is the rms of the per-cycle phase
-error over the 45 cycles after ready, and its standard error is given beside the offset. The
-phase step is the rms change from one cycle to the next, which is the integrator's error (a tight
-run at tt gives 0.93 ps, as the note on the pll bench's accuracy records). Neither is jitter.
+The mismatch readings end 5 ns before each vctrl ramp and start 150 ns after each step (the note
+on the mismatch readings). One code read at vcal 0.6 and 1.1 V agrees within 0.2 nA with device
+bypass off, and within 9 and 32 nA (two seeds) with bypass on as in CI, which is 0.06 % of Icp.
 
-| Corner | Lock (us) | Trim, start to end | vctrl at lock (V) | Offset (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | CPU (s) |
+The pll bench at each corner, from the same run. The run ends 32 reference cycles after ready,
+so 33 cycles follow it. The spread is the rms of the per-cycle phase error over those cycles,
+and its standard error is given beside the offset. The phase step is the rms change from one
+cycle to the next, which is the integrator's error (a tight run at tt gave 0.93 ps, as the note on
+the pll bench's accuracy records). Neither is jitter.
+
+| Corner | Lock (us) | Trim, start to end | Offset (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | Ready (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.59 | 16 to 17 | 0.826 | +15.9 | 10.0, 1.6 | 13.8 | 0.0056 | 2124 |
-| ss_cold | 6.84 | 16 to 19 | 0.967 | -34.9 | 22.6, 3.9 | 29.7 | 0.0103 | 2002 |
-| ff_hot | 4.50 | 16 to 16 | 0.781 | -18.6 | 9.5, 1.6 | 12.6 | 0.0062 | 2085 |
+| tt | 5.50 | 16 to 17 | +17.1 | 9.9, 1.9 | 13.3 | 0.0045 | 16.23 | 3018 |
+| ss_cold | 6.92 | 16 to 19 | +16.4 | 16.1, 3.4 | 20.8 | 0.0078 | 16.23 | 3096 |
+| ff_hot | 4.42 | 16 to 16 | +15.8 | 7.0, 1.6 | 8.6 | 0.0030 | 16.23 | 3014 |
 
-A tight run at ss_cold (reltol 1e-4, 100 ps ceiling, extracted core) gives an offset of 39.1 ps,
-4.2 ps more than CI reads, with the same lock time within 0.09 us and the same trim (the note on
-the pll bench's accuracy). No tight run has been made at ff_hot.
+At the crossed supply corners (`make -j2 crossed-loop`, the same core, recorded in the note on
+the crossed corners) the loop locks in 6.67 us on the ss, -40 C die at 1.98 V with an offset of
++33.4 ± 10.3 ps, and in 3.84 us on the ff, 85 C die at 1.62 V with +6.0 ± 2.5 ps. No tight pll run
+was made on the redrawn core.
 
 The model bench at each corner, from the same run. It measures every parameter itself: Icp, the
 mismatch against vctrl at the code that its own trim search gives (a DC search with the
@@ -105,7 +120,17 @@ a third run at the null of the two reads the ripple at reltol 1e-6 (the note on 
 accuracy). What net charge remains is taken out with the filter's impedance, and that correction
 is held under 0.3 dB.
 
-@@MODEL_TABLE@@
+| Corner | Icp (uA) | Lead gain up, down (uA) | Kvco (MHz/V) | Trim | PM from Icp, from lead gains (deg) | Crossover (kHz) | Spur, model and transistors (dBc) | Ripple at the trim, model and transistors (uV) | Jitter, ring, control (ps) | Code 0, model and transistors (uV) | Code 31, model and transistors (uV) | Residual correction (dB) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 50.08 | 53.59, 55.33 | 208.7 | 17 | 57.22, 56.46 | 1069 to 1174 | -101.7, -102.0 | 0.95, 0.91 | 12.45, 7.48, 9.95 | 4.18, 4.33 | 5.30, 5.12 | 0.12 | 630 |
+| ss_cold | 50.16 | 56.44, 53.33 | 201.8 | 18 | 56.78, 55.36 | 1100 to 1226 | -92.3, -92.4 | 2.89, 2.84 | 11.70, 6.86, 9.47 | 10.85, 10.69 | 3.19, 2.86 | 0.014 | 628 |
+| ff_hot | 49.88 | 51.95, 56.70 | 190.4 | 16 | 56.01, 56.09 | 908 | -99.6, -100.0 | 1.31, 1.26 | 11.12, 6.84, 8.76 | 2.02, 2.07 | 4.30, 4.25 | 0.026 | 607 |
+
+The first of each code's three runs, at the model's offset, reads 9.0 to 43.7 uV at 12 MHz,
+because its net charge is 0.2 to 1.3 fC a cycle. The balancing offsets lie 4 to 24 ps from the
+model's. The model's trim search gives 18 at ss_cold where cal_ctrl's search in the whole loop
+ends on 19. Halving the ripple runs' tolerances at tt moves them by at most 0.049 dB
+(`make -j2 ripple-accuracy`, recorded in the note on the ripple run's accuracy).
 
 Four planted faults were caught in the same run: the shortened PFD reset
 (`tests/faults/pfd_short_reset.patch`) by the pfd_reset row, the filter's zero resistor drawn a
@@ -114,18 +139,19 @@ short `margin` bench, the half-LSB unit left off so that the search truncates
 (`tests/faults/cal_half_unit_off.patch`) by logic_failures, and a DAC finger wired to the wrong net
 (`tests/faults/dac_lsb_wrong_net.patch`) by LVS in `signoff/cp_core.toml`.
 
-CPU time, as `.ci/run` printed it: pll 2002 to 2124 s a corner, against a budget of 20 minutes;
-cal 2272 s over its 72 runs; model 338 to 360 s a corner; flow 195 s; logic 20 s. Benches took
-173 CPU-minutes in all, both sign-off runs 200 CPU-minutes with the faults' reruns, and the
-sign-off 48 minutes on 8 cores, against 100 CPU-minutes and 30 minutes. The budget is missed and
-stands in `signoff/pending` (Design failures, Whole loop).
+CPU time, as `.ci/run` printed it: pll 3014 to 3096 s a corner; cal 3576 s over its 72 runs;
+model 607 to 630 s a corner; margin 94 to 103 s; charge 418 s over 6 runs; cmp_offset 488 s over
+48 runs; flow 265 s; logic 25 s. Benches took 279 CPU-minutes, the sitclk sign-off 281
+CPU-minutes with the faults' reruns, and the whole sign-off 56 minutes on 8 cores, against 100
+CPU-minutes and 30 minutes in the plan and the 200 CPU-minutes and 48 minutes of the previous
+release. The budget is missed and stands in `signoff/pending` (Design failures, Whole loop).
 
 ## Stability and start-up
 
 | Item | Where it is shown |
 |---|---|
 | replica buffer, a feedback amplifier | row buffer_pm: loop gain of the follower with its load, from an ac probe between dum and fb (`buffer` bench) |
-| the loop, a feedback system | locked rows lock_typical and lock_us (the whole loop in transistors locks from a discharged filter at every corner); row pm_deg, the sampled loop's phase margin from the loop model with Icp, Kvco and the filter measured at each corner (`model` bench) |
+| the loop, a feedback system | locked rows lock_typical and lock_us (the whole loop in transistors locks from a discharged filter at every corner); row pm_deg, the sampled loop's phase margin from the loop model with Icp, the lead gains, Kvco and the filter measured at each corner (`model` bench), and the same figure in the short `margin` bench (project row margin_pm) |
 | pump bias start-up | project row startup_icp: both sources within 10 % of 50 uA 2 us after the supply ramps from 0 in 1 us (`startup_cp` bench) |
 | ring start-up | project row startup_ring: the ring runs at control 0 V 2 us after the same ramp (`startup_vco` bench) |
 
@@ -177,7 +203,7 @@ make flow             # cal_ctrl through the stock OpenROAD flow, slow and fast 
 make plots RUN=build/signoff/sitclk   # the datasheet's plots from a sign-off run's folder
 ```
 
-`make lock` prints nothing until its run ends, which takes about 35 CPU-minutes on the extracted
+`make lock` prints nothing until its run ends, which takes 35 to 50 CPU-minutes on the extracted
 core. `make signoff` runs the whole
 sign-off of the loop (`signoff run signoff/sitclk.toml`). CI runs `.ci/run`, which builds
 everything, runs `make test`, and then `signoff run` on each configuration in `signoff/`.

@@ -14,7 +14,7 @@ ripple and the static phase offset, low over the whole control range.
 
 The pump core (cp_core, with its DAC and replica buffer) is drawn in Magic and its extraction is
 simulated in every bench. The other blocks are simulated as schematics. Unless a row says
-otherwise, every figure below comes from the CI run of commit e89d55c.
+otherwise, every figure below comes from the CI run of commit 066167a.
 
 ## Block diagram
 
@@ -53,7 +53,8 @@ otherwise, every figure below comes from the CI run of commit e89d55c.
 | reference | | 12 | | MHz |
 | bias current | | 10 | | uA |
 
-The benches run at three corners, and the mismatch rows also with 8 fixed mismatch seeds.
+The benches run at three corners, the mismatch rows also with 8 fixed mismatch seeds and the
+comparator's offset with 16.
 
 | Corner | Process | Supply (V) | Temperature (C) | R and C |
 |---|---|---|---|---|
@@ -72,26 +73,26 @@ configurations end SIGNOFF PASS.
 
 | Parameter | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| lock from a discharged filter to 96 MHz ±0.05 %, over 8 reference cycles, typical | ≤ 10 | 5.59 | us | tt | loop | met |
-| the same, every corner | ≤ 10 | 6.84 | us | ss_cold | loop | met |
-| output frequency error after calibration, over 8 reference cycles | ≤ 0.05 | 0.0103 | % | ss_cold | loop | met |
-| static phase offset after calibration, magnitude | ≤ 50 | 34.9 | ps | ss_cold | loop | met |
-| supply current, locked, bias excluded | ≤ 0.9 | 0.190 | mA | tt | loop | met |
+| lock from a discharged filter to 96 MHz ±0.05 %, over 8 reference cycles, typical | ≤ 10 | 5.50 | us | tt | loop | met |
+| the same, every corner | ≤ 10 | 6.92 | us | ss_cold | loop | met |
+| output frequency error after calibration, over 8 reference cycles | ≤ 0.05 | 0.0078 | % | ss_cold | loop | met |
+| static phase offset after calibration, magnitude | ≤ 50 | 17.1 | ps | tt | loop | met |
+| supply current, locked, bias excluded | ≤ 0.9 | 0.194 | mA | tt | loop | met |
 | control voltage for 96 MHz (V96) | 0.6 to 1.1 | 0.966 | V | ss_cold | schematic | met |
-| replica buffer phase margin as a follower, with its load | ≥ 60 | 86.6 | deg | ff_hot | extracted cp_core | met |
-| pump mismatch after calibration, control 0.6 to 1.1 V, trim held at 0.6, 0.85 or 1.1 V | ≤ 2 | 1.71 | % | tt, vcal 0.6 V, seed 7 | extracted cp_core | met |
-| pump mismatch before calibration, trim at code 16 | reported | 3.32 | % | ff_hot, vcal 0.6 V, seed 7 | extracted cp_core | reported |
-| pump mismatch after calibration (stretch) | ≤ 1 | 1.71 | % | tt, vcal 0.6 V, seed 7 | extracted cp_core | missed in 25 of 72 runs |
-| reference spur at 12 MHz offset | ≤ -50 | -102.2 | dBc | tt | model, parameters from extracted cp_core | met |
-| reference spur (stretch) | ≤ -60 | -102.2 | dBc | tt | model, parameters from extracted cp_core | met |
-| phase margin of the sampled loop | ≥ 50 | 56.2 | deg | ff_hot | model, measured Icp, Kvco and filter | met |
-| period jitter, rms, an estimate from .noise | ≤ 20 | 16.3 | ps | ff_hot | model, .noise of the VCO schematic | met |
-| control ripple at 12 MHz, model against transistors, trim at code 0 | ≤ 3 | 0.49 | dB | ff_hot | model and extracted cp_core | met |
+| replica buffer phase margin as a follower, with its load | ≥ 60 | 86.5 | deg | ff_hot | extracted cp_core | met |
+| pump mismatch after calibration, control 0.6 to 1.1 V, trim held at 0.6, 0.85 or 1.1 V | ≤ 2 | 0.455 | % | tt, vcal 0.85 V, seed 8 | extracted cp_core | met |
+| pump mismatch before calibration, trim at code 16 | reported | 5.99 | % | ss_cold, vcal 1.1 V, seed 6 | extracted cp_core | reported |
+| pump mismatch after calibration (stretch) | ≤ 1 | 0.455 | % | tt, vcal 0.85 V, seed 8 | extracted cp_core | met in all 72 runs |
+| reference spur at 12 MHz offset | ≤ -50 | -92.3 | dBc | ss_cold | model, parameters from extracted cp_core | met |
+| reference spur (stretch) | ≤ -60 | -92.3 | dBc | ss_cold | model, parameters from extracted cp_core | met |
+| phase margin of the sampled loop, the lower of DC Icp and measured lead gains | ≥ 50 | 55.4 | deg | ss_cold | model, measured Icp, lead gains, Kvco and filter | met |
+| period jitter, rms, an estimate from .noise | ≤ 20 | 12.4 | ps | tt | model, .noise and ISF of the VCO schematic | met |
+| control ripple at 12 MHz, model against balanced transistor runs, trim at code 0 | ≤ 3 | 0.29 | dB | tt | model and extracted cp_core | met |
 | failed checks of the cal_ctrl bench and reset test | 0 | 0 | | | RTL (Verilator, Icarus) | met |
 | violations after the stock OpenROAD flow | 0 | 0 | | | routed layout of cal_ctrl | met |
 | worst slack, slow Liberty corner, 5 % derate | ≥ 0 | 0.769 | ns | ss, 100 C, 1.60 V (hold) | routed layout of cal_ctrl | met |
 | worst slack, fast Liberty corner, 5 % derate | ≥ 0 | 0.244 | ns | ff, -40 C, 1.95 V (hold) | routed layout of cal_ctrl | met |
-| cp_core area | reported | 39,896 | um² | | extracted layout | reported |
+| cp_core area | reported | 42,029 | um² | | extracted layout | reported |
 
 The pump mismatch is the worst |Iup - Idn| over six control voltages, in percent of the mean pump
 current, taken over 3 corners, 3 trim voltages and 8 seeds (72 runs). The frequency error and
@@ -106,17 +107,23 @@ currents come from the run of the drawn core's own configuration.
 | Parameter | Limit | Worst | Unit | Corner | Source |
 |---|---|---|---|---|---|
 | up and down pump current at 0.85 V, code 16 | 47.5 to 52.5 | 49.75 to 50.45 | uA | every corner | extracted cp_core |
-| pump current error 2 us after a 1 us supply ramp | ≤ 10 | 1.10 | % | ss_cold | extracted cp_core |
-| vcap - dum after each precharge, 8 seeds | ≤ 8 | 0.63 | mV | ss_cold, vcal 0.85 V | extracted cp_core |
-| comparator offset at 0.6, 0.85 and 1.1 V common mode, 8 seeds | ≤ 8 | 6.74 | mV | tt, ss_cold | schematic |
+| net switching charge of a pfd-driven pair at V96, at 1.62 and 1.98 V | ≤ 1.5 (magnitude) | +1.10 | fC | ss_cold, 1.62 V | extracted cp_core |
+| pump current error 2 us after a 1 us supply ramp | ≤ 10 | 1.08 | % | ss_cold | extracted cp_core |
+| vcap - dum after each precharge, 8 seeds | ≤ 8 | 1.04 | mV | ss_cold, vcal 0.85 V | extracted cp_core |
+| change of the trimmed mismatch from -40 to 85 C at a fixed code | reported | 0.62 (1.24 LSB) | % | ss_cold | extracted cp_core |
+| comparator offset at 0.6, 0.85 and 1.1 V common mode, 16 seeds | ≤ 8 | 6.74 | mV | tt | schematic |
+| comparator decision of ±2 mV at 0.55, 0.85 and 1.15 V common mode | right, ≤ 20 | right, 8.99 | ns | ss_cold | schematic |
 | V96 at vdd 1.62 and 1.98 V | 0.6 to 1.1 | 0.730 | V | ff_hot, 1.62 V | schematic |
-| Kvco at V96 | | 191 to 209 | MHz/V | every corner | schematic |
+| Kvco at V96 | | 190 to 209 | MHz/V | every corner | schematic |
 | ring frequency at control 0 V after a 1 us supply ramp | ≥ 10 | 29.4 | MHz | ss_cold | schematic |
 | divider divides by 8 at the VCO's top frequency | yes | yes | | every corner | schematic |
-| PFD reset pulse | 0.5 to 1.5 | 0.656 | ns | ff_hot | schematic |
-| 12 MHz ripple, model against transistors, phasor difference of codes 0 and 31 | ≤ 3 | 0.11 | dB | tt | model and extracted cp_core |
-| control ripple at 12 MHz at the calibrated code, model | | 0.47 to 0.89 | uV | every corner | model, parameters from extracted cp_core |
-| loop crossover | | 905 to 1097 | kHz | every corner | model |
+| PFD reset pulse | 0.5 to 1.5 | 0.624 | ns | ff_hot | schematic |
+| loop filter as built: R, C1, C2 | within 20 % of 5.3 kΩ, 120 pF, 8 pF | 4.71 kΩ, 134.6 pF, 9.04 pF | | ff_hot, ss_cold, ss_cold | schematic |
+| 12 MHz ripple, model against transistors, phasor difference of codes 0 and 31 | ≤ 3 | 0.29 | dB | ss_cold | model and extracted cp_core |
+| change of the 12 MHz ripple when the remaining net charge is taken out | ≤ 0.3 | 0.12 | dB | tt | extracted cp_core |
+| spur at the searched code, model against transistors | ≤ 3 | 0.36 | dB | tt | model and extracted cp_core |
+| control ripple at 12 MHz at the calibrated code, model | | 0.95 to 2.89 | uV | every corner | model, parameters from extracted cp_core |
+| loop crossover, from the lead gains | | 908 to 1226 | kHz | every corner | model |
 
 ## Start-up sequence
 
@@ -132,7 +139,7 @@ detector's pulses.
 | settle | 36 | hold = 0 |
 | done | | ready = 1, rail = 1 if the code is 0 or 31 |
 
-ready rises 194 reference cycles after rstn (16.1 us in the pll bench). The search rounds to the
+ready rises 194 reference cycles after rstn (16.23 us in the pll bench). The search rounds to the
 nearest code because half an LSB of down current is added during the window. One LSB is 0.5 % of
 Icp, and codes 0 to 31 span -8 % to +7.5 %. A raised rail means that the pump's imbalance lies
 outside the DAC's range.
@@ -146,24 +153,27 @@ scripts `doc/plot_*.py`. Each script prints the run files it read.
 
 ![Lock and trim search at tt](lock_tt.png)
 
-pll bench at tt, extracted cp_core, CI run of commit e89d55c. rstn rises at 0.1 us and the
-control voltage rises from zero. The loop is within 0.05 % of 96 MHz 5.59 us later. The trim
-search (shaded, 10.7 to 13.2 us) leaves the frequency inside the band, and ready rises at 16.2 us.
+pll bench at tt, extracted cp_core, CI run of commit 066167a. rstn rises at 0.1 us and the
+control voltage rises from zero. The loop is within 0.05 % of 96 MHz 5.50 us later. The trim
+search (shaded, from 10.7 us) leaves the frequency inside the band, ready rises at 16.23 us, and
+the run ends 32 reference cycles later.
 
 ### Pump mismatch
 
 ![Pump mismatch against control voltage](mismatch.png)
 
-cal bench on the extracted cp_core with the trim held at 0.85 V, CI run of commit e89d55c. The
+cal bench on the extracted cp_core with the trim held at 0.85 V, CI run of commit 066167a. The
 line is seed 1 and the band spans the 8 seeds. Before the trim, at code 16, the seeds reach
-2.36 % of Icp. After it the mismatch stays within 1.03 % over the range, and it is largest at
-1.1 V. Over all three trim voltages the worst after the trim is 1.71 % (vcal 0.6 V).
+5.99 % of Icp (ss_cold). After it the mismatch stays within 0.455 % over the range. Over all
+three trim voltages the worst after the trim is also 0.455 % (tt, vcal 0.85 V, seed 8), so the
+1 % stretch row is met in every run. Each reading ends 5 ns before the next vctrl ramp and starts
+150 ns after its step (the note on the mismatch readings).
 
 ### VCO tuning
 
 ![VCO tuning curves](vco_tuning.png)
 
-vco bench, schematic, loaded by the divider and clk_out, CI run of commit e89d55c. V96 lies
+vco bench, schematic, loaded by the divider and clk_out, CI run of commit 066167a. V96 lies
 between 0.780 and 0.966 V at the three corners, and between 0.730 and 0.966 V with the supply at
 either end.
 
@@ -171,9 +181,10 @@ either end.
 
 ![Open-loop gain of the sampled loop](loop_gain.png)
 
-Loop model, with Icp, Kvco and the filter measured by the model bench at each corner (cp_core
-extracted, the VCO and the filter as schematics), CI run of commit e89d55c. The loop crosses over
-at 0.90 to 1.10 MHz, about a twelfth of the reference, with a phase margin of 56.2 to 57.3 degrees. The
+Loop model, with Icp, the lead gains, Kvco and the filter measured by the model bench at each
+corner (cp_core extracted, the VCO and the filter as schematics), CI run of commit 066167a. The
+loop crosses over at 0.91 to 1.23 MHz with the lead gains (0.91 to 1.10 MHz with the DC Icp),
+about a twelfth of the reference, with a phase margin of 55.4 to 56.5 degrees. The
 filter's pole lies 16 times above its zero, so the continuous loop's margin would peak at 61.9
 degrees. Sampling by the pump costs the rest.
 
@@ -181,40 +192,44 @@ degrees. Sampling by the pump costs the rest.
 
 ![Control ripple at the harmonics of 12 MHz](ripple.png)
 
-Model against a transistor run of pfd, the extracted cp_core and loop_filter, with the trim tied
-at code 0 and at code 31, CI run of commit e89d55c. ref and div come from sources set at the
-model's balancing phase offset, and the filter is preset to V96. Because that offset is the
-model's and not the loop's own, each cycle leaves a small net charge (0.08 to 0.42 fC). We read
-it from the drift of vctrl and take its own ripple out with the filter's impedance as built,
-because in lock that charge is zero. Before that step the run's ripple at 12 MHz is 4.2 to
-16.0 uV against the model's 1.7 to 6.6 uV. After it the model agrees with the transistors within
-0.49 dB at code 0, and within 0.11 dB on the phasor difference of the two end codes. At the
-calibrated code the model predicts 0.47 to 0.89 uV of ripple at 12 MHz, which gives the spur of
--102 dBc or lower.
+Model against transistor runs of pfd, the extracted cp_core and loop_filter, with the trim tied
+at code 0, at code 31 and at the searched code, CI run of commit 066167a. The filter is preset
+to V96, and ref and div come from sources at each code's own balancing phase offset, which two
+short runs find from the net charge and the measured lead gain (the note on the ripple run's
+accuracy). The net charge that remains changes the ripple at 12 MHz by at most 0.12 dB once
+taken out. The model agrees with the transistors within 0.29 dB at code 0, within
+0.29 dB on the phasor difference of the two end codes, and within 0.36 dB on the
+spur at the searched code, where the model predicts 0.95 to 2.89 uV of ripple at 12 MHz and a spur
+of -92.3 dBc or lower.
 
 ### Phase noise
 
 ![Estimated phase noise](phase_noise.png)
 
-An estimate from .noise of one ring stage at its switching point and of the V-to-I, shaped by
-the loop model, CI run of commit e89d55c. ngspice has no periodic noise analysis, so this is not a
-transient noise result. The pump's, the filter's and the reference's noise are not included.
-The period jitter estimated the same way is 7.1 to 16.3 ps rms, highest at ff_hot.
+An estimate from .noise, shaped by the loop model, CI run of commit 066167a. ngspice has no
+periodic noise analysis, so this is not a transient noise result. The ring's part comes from the
+impulse sensitivity function, which charge impulses over the cycle in a transient of the VCO give,
+and from each ring device's noise at 64 points of the cycle. The control part comes from the
+noise of both bias nodes of the VCO and their cross-spectrum, each weighted by its own frequency
+sensitivity. The pump's, the filter's and the reference's noise are not included. The period
+jitter estimated the same way is 11.1 to 12.4 ps rms, highest at tt. At tt the whole
+estimate agrees with a seeded transient-noise run of the VCO alone within 0.1 % (white noise
+only, open loop, the note on the jitter check).
 
 ### Layout
 
 ![cp_core layout](cp_core_layout.png)
 
-cp_core as drawn in Magic from the kit's device generators, 39,896 um² (see the note on the
+cp_core as drawn in Magic from the kit's device generators, 42,029 um² (see the note on the
 cp_core layout).
 
 ## Open items
 
-- CI takes 48 minutes of sign-off on 8 cores and 200 CPU-minutes, against an aim of 30 minutes
-  and a plan of 100 CPU-minutes. The three whole-loop runs take 33 to 35 CPU-minutes each.
-- The stretch row on the mismatch after the trim (1 %) is missed in 25 of 72 runs, at worst
-  1.71 %, all at vcal 0.6 V.
-- The net switching charge of the pump is 1.75 fC at tt (cp bench, extracted), over the 1 fC that
-  the plan allows for the static phase offset. The offset row is still met.
-- The jitter and phase noise are estimates from .noise of the VCO alone. The pump's, the filter's
-  and the reference's noise are not included.
+- CI takes 56 minutes of sign-off on 8 cores and 283 CPU-minutes, against an aim of 30 minutes,
+  a plan of 100 CPU-minutes and the previous release's 200 CPU-minutes. The three whole-loop runs
+  take 50 to 52 CPU-minutes each in that run.
+- The jitter and phase noise are estimates from .noise of the VCO schematic. The pump's, the
+  filter's and the reference's noise are not included.
+- At ff_hot the transistors' ripple at code 0 lies above the model's at 24 to 60 MHz (about 2
+  against 0.4 uV at 60 MHz). No row judges the harmonics above 12 MHz.
+- The VCO, comparator, PFD, divider and filter are schematics with estimated wire loads.

@@ -226,6 +226,16 @@ figures from `signoff sim` at the corner named.
   commit f67b35b, with the same benches and figures and one more pll run on the machine, took
   2936 to 3103 s a corner for pll, 3585 s for cal, 252 CPU-minutes of benches and 63 minutes of
   sign-off. A shorter SETTLE (about 8 %) is not tried yet.
+- **Sign-off over the previous release's CPU time (open).** The CI run of commit 066167a took
+  3014 to 3096 s a corner for pll (a 19 us run now, 32 reference cycles after ready), 3576 s for
+  the 72 cal runs, 607 to 630 s a corner for the model bench, 279 CPU-minutes of benches and 56
+  minutes of sign-off, against 200 CPU-minutes and 48 minutes before. The cal runs are 0.6 us
+  longer for the settled mismatch windows, the comparator's offset row runs 16 seeds, the model
+  bench holds three balanced ripple runs and the ISF runs, and the charge, margin and drift
+  benches are new (about 13 CPU-minutes together). The pll and cal times match the slower of the
+  two earlier CI runs (2936 to 3103 s and 3585 s for commit f67b35b), so much of the change is the
+  machine's load from run to run, which we have not separated from the redrawn drivers' cost. The
+  lock flag, which lets the trim search start at lock, is the planned way to shorten the pll run.
 - **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
   changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
   benches now pin one stage low by `.ic` at the start.

@@ -5,7 +5,9 @@ PYTHON ?= python3
 BUILD := build
 COSIM := $(BUILD)/cosim
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.v
-VLFLAGS := --top-module cal_ctrl_cosim -Wall -Wno-fatal
+# en holds the logic in reset from time zero with no edge on it, so Verilator must take X to 0
+# as an edge, as event-driven simulators do, or the reset values never reach the outputs.
+VLFLAGS := --top-module cal_ctrl_cosim -Wall -Wno-fatal --x-initial-edge
 
 .PHONY: all cosim test lock pll-accuracy pll-accuracy-ci pll-accuracy-tight signoff clean layout layout-png extract
 
@@ -13,13 +15,14 @@ all: cosim extract
 
 cosim: $(COSIM)/cal_ctrl_cosim.so $(COSIM)/cal_ctrl_short.so
 
-# Product timing: LOCK_WAIT = 128, SETTLE = 36
+# Product timing: LOCK_WAIT = 128, SETTLE = 12, QUIET = 32
 $(COSIM)/cal_ctrl_cosim.so: $(RTL)
 	rm -rf $(COSIM)/product && mkdir -p $(COSIM)/product
 	cd $(COSIM)/product && ngspice vlnggen -- $(VLFLAGS) $(abspath rtl/cal_ctrl_cosim.v) $(abspath rtl/cal_ctrl.sv)
 	cp $(COSIM)/product/cal_ctrl_cosim.so $@
 
-# Bench timing for the cal bench, where the bench holds vctrl and no lock wait is needed
+# Bench timing for the cal bench, which holds vctrl and ties slip high, so the search starts at
+# the short time-out
 $(COSIM)/cal_ctrl_short.so: $(RTL)
 	rm -rf $(COSIM)/short && mkdir -p $(COSIM)/short
 	cd $(COSIM)/short && ngspice vlnggen -- $(VLFLAGS) -GLOCK_WAIT=24 -GSETTLE=4 $(abspath rtl/cal_ctrl_cosim.v) $(abspath rtl/cal_ctrl.sv)
@@ -149,3 +152,22 @@ clean:
 .PHONY: jitter-check
 jitter-check:
 	signoff sim benches/jitter_check.toml tran_noise --corner tt --out $(BUILD)/jitter-check
+
+# The whole loop once at tight options (reltol 1e-4, 100 ps) on the ss, -40 C die, outside CI:
+# at 1.62 V for the frequency error after the shortened settle, at 1.98 V for the offset beside
+# the loose crossed run. Each takes about 100 CPU-minutes, so make -j2 runs the two side by side.
+TIGHT_LOOP := $(BUILD)/tight-loop
+.PHONY: tight-loop tight-loop-ss-cold tight-loop-ss-cold-1v98
+tight-loop: tight-loop-ss-cold tight-loop-ss-cold-1v98
+	@for run in $(TIGHT_LOOP)/ss_cold $(TIGHT_LOOP)/ss_cold_1v98; do \
+	    echo "$$run"; \
+	    grep -h '^\.param vdd=' $$run/spec/pll/*/run.sp; \
+	    grep -hE '^($(CROSSED_FIGURES)|settling_error_pct|ready_us|lock_delay_us|sim_us) = ' $$run/spec/pll/*/post.log $$run/spec/pll/*/run.log; \
+	    grep -h 'Total analysis time' $$run/spec/pll/*/run.log; \
+	done
+
+tight-loop-ss-cold: cosim extract
+	signoff sim signoff/sitclk.toml pll --corner ss_cold --at reltol_set=1e-4 --at step_ceiling=100p --out $(TIGHT_LOOP)/ss_cold
+
+tight-loop-ss-cold-1v98: cosim extract
+	signoff sim signoff/sitclk.toml pll --corner ss_cold --at vdd=1.98 --at reltol_set=1e-4 --at step_ceiling=100p --out $(TIGHT_LOOP)/ss_cold_1v98

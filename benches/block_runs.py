@@ -113,13 +113,13 @@ vsupply vdd 0 {vdd}
 vctrl vctrl 0 pwl(0 {{va}} 90n {{va}} 91n {{vb}} 180n {{vb}})
 vrstn rstn_src 0 pwl(0 0 5n 0 5.15n {vdd})
 xrstn rstn_src 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
-xvco vdd 0 vctrl clk vco
+xvco vdd 0 vdd vctrl clk vco
 xdiv vdd 0 clk rstn div divider
 xclk_load1 clk 0 0 vdd vdd clk_out1 sky130_fd_sc_hd__buf_2
 xclk_load2 clk 0 0 vdd vdd clk_out2 sky130_fd_sc_hd__buf_2
 cclk_out clk_out1 0 50f
 vref_low ref_low 0 0
-xpfd_load vdd 0 rst_load ref_low div up_load dn_load pfd
+xpfd_load vdd 0 rst_load ref_low div up_load dn_load slip_load div_late_load pfd
 vrst_load rst_load 0 0
 .ic v(xvco.r1)=0
 .save v(clk) v(xvco.r1)
@@ -285,13 +285,17 @@ def edge_sources(name, delay, vdd, width=41.5e-9):
 
 LEAD = 100e-12  # phase lead of ref (or div) in the pair runs that place each source's lead pulse
 # Less than 0.01 fC flows later than 30 ns after the edge, so the pair runs stop there and
-# skip the falling edges of ref and div, which cost a quarter of their time points.
+# skip the second falling edges of ref and div.
 PAIR_WINDOW = 30e-9
+# The first pair starts from the operating point, where the floating nodes inside the drivers'
+# series stacks sit at leakage levels. In lock each pair finds them where the last one left them,
+# which moved the charge by 0.3 to 1.2 fC, so the pair runs read the second pair.
+PAIR_READ = EDGE + PERIOD
 
 
 def pulse_pair_run(env, v96, trim, ends=(0, 31)):
-    """pfd driving cp_core with one edge pair: coincident at each code, and at the trim code
-    also with ref, then div, leading by LEAD."""
+    """pfd driving cp_core with two edge pairs a reference period apart, the second one read:
+    coincident at each code, and at the trim code also with ref, then div, leading by LEAD."""
     vdd = env["vdd"]
     copies = {f"c{code}": (code, EDGE, EDGE) for code in sorted({trim, *ends})}
     copies["up_lead"] = (trim, EDGE - LEAD, EDGE)
@@ -304,7 +308,7 @@ def pulse_pair_run(env, v96, trim, ends=(0, 31)):
 * {label.upper()}, TRIM CODE {code}
 {edge_sources(f"ref_{label}", ref_at, vdd)}
 {edge_sources(f"div_{label}", div_at, vdd)}
-xpfd_{label} vdd 0 rst ref_{label} div_{label} up_{label} dn_{label} pfd
+xpfd_{label} vdd 0 rst ref_{label} div_{label} up_{label} dn_{label} slip_{label} div_late_{label} pfd
 {logic_sources(c, levels, vdd)}
 ibias_{label} vdd_bias ibias_{label} 10u
 vctrl_{label} vctrl_{label} 0 {v96}
@@ -323,32 +327,32 @@ xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
     first = f"c{trim}"
     measures = []
     for label in copies:
-        measures.append(f"meas tran q_{label} integ i(vctrl_{label}) from={EDGE - 2e-9:.6e} "
-                        f"to={EDGE + PAIR_WINDOW:.6e}\n"
+        measures.append(f"meas tran q_{label} integ i(vctrl_{label}) from={PAIR_READ - 2e-9:.6e} "
+                        f"to={PAIR_READ + PAIR_WINDOW:.6e}\n"
                         f"let q_{label}_fc = 1e15*q_{label}\n"
                         f'echo "q_{label}_fc = $&q_{label}_fc"')
     currents = " ".join(f"i(vctrl_{label})" for label in copies)
     control = f"""
 save {currents} v(up_{first}) v(dn_{first})
-tran 0.5n {EDGE + PAIR_WINDOW:.6e} 0 2n
+tran 0.5n {PAIR_READ + PAIR_WINDOW:.6e} 0 2n
 {chr(10).join(measures)}
-meas tran up_on when v(up_{first})={half} rise=1
-meas tran up_off when v(up_{first})={half} fall=1
-let delay_ps = 1e12*(up_on - {EDGE:.6e})
+meas tran up_on when v(up_{first})={half} rise=2
+meas tran up_off when v(up_{first})={half} fall=2
+let delay_ps = 1e12*(up_on - {PAIR_READ:.6e})
 let reset_ps = 1e12*(up_off - up_on)
 echo "delay_ps = $&delay_ps"
 echo "reset_ps = $&reset_ps"
 write pair.raw {currents}
 """
-    figures = simulate(env, "pair", "pfd driving cp_core, one edge pair", body, control)
+    figures = simulate(env, "pair", "pfd driving cp_core, two edge pairs", body, control)
     waves = measure.read_raw(env["dir"] / "pair.raw")
     time = measure.trace(waves, "time")
-    window = (time >= EDGE - 2e-9) & (time <= EDGE + PAIR_WINDOW)
+    window = (time >= PAIR_READ - 2e-9) & (time <= PAIR_READ + PAIR_WINDOW)
     runs = {}
     for label in copies:
         runs[label] = {"q": figure(figures, f"q_{label}_fc", "pair") * 1e-15,
                        "current": measure.trace(waves, f"i(vctrl_{label})")[window]}
-    time = time[window] - EDGE
+    time = time[window] - PAIR_READ
 
     leads = {label: lead_pulse(time, runs[label]["current"] - runs[first]["current"], sign, label)
              for label, sign in (("up_lead", 1), ("dn_lead", -1))}

@@ -45,11 +45,13 @@ xcmp_buf cmp_out 0 0 vdd vdd cmp_i sky130_fd_sc_hd__buf_1
 
 * CALIBRATION LOGIC
 * cal_ctrl as built for this bench: a lock wait of 24 cycles and a settle of
-* 4, because vctrl is held here and no loop needs to settle.
-abridge_in [ref_i rstn_i cmp_i] [d_ref d_rstn d_cmp] logic_in
-acal [d_ref d_rstn d_cmp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_pre d_cal d_half d_cmp_clk d_ready d_rail] cal_ctrl_short
-abridge_out [d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_pre d_cal d_half d_cmp_clk d_ready d_rail]
-+ [l_t4 l_t3 l_t2 l_t1 l_t0 l_hold l_pre l_cal l_half l_cmp_clk l_ready l_rail] logic_out
+* 4, because vctrl is held here and no loop needs to settle. slip is tied high
+* and div_late low, so lock never rises and the search starts at the time-out.
+abridge_in [ref_i rstn_i cmp_i vdd 0] [d_ref d_rstn d_cmp d_slip d_div_late] logic_in
+acal [d_ref d_rstn d_cmp d_slip d_div_late]
++ [d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_pre d_cal d_half d_cmp_clk d_ready d_rail d_lock] cal_ctrl_short
+abridge_out [d_t4 d_t3 d_t2 d_t1 d_t0 d_hold d_pre d_cal d_half d_cmp_clk d_ready d_rail d_lock]
++ [l_t4 l_t3 l_t2 l_t1 l_t0 l_hold l_pre l_cal l_half l_cmp_clk l_ready l_rail l_lock] logic_out
 .model logic_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
 .model cal_ctrl_short d_cosim simulation="$ROOT/build/cosim/cal_ctrl_short.so"
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

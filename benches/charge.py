@@ -7,13 +7,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from block_runs import (EDGE, PAIR_WINDOW, BenchError, cpu_seconds, edge_sources,  # noqa: E402
+from block_runs import (EDGE, PAIR_WINDOW, PERIOD, BenchError, cpu_seconds, edge_sources,  # noqa: E402
                         environment, figure, logic_sources, pump_dc_run, simulate, trim_bits,
                         vco_run)
 
 # The window must hold the whole pair, so the charge may move only a little when it ends early
 SHIFT = 5e-9
 SHIFT_LIMIT = 0.1e-15
+# The first pair starts from the operating point, where the floating nodes inside the drivers'
+# series stacks sit at leakage levels. In lock each pair finds them where the last one left them,
+# which moved the charge by 0.3 to 1.2 fC, so the bench reads the second pair.
+READ = EDGE + PERIOD
 
 
 def charge_between(time, current, start, stop):
@@ -33,8 +37,8 @@ def charge_between(time, current, start, stop):
 
 
 def pair_charge(env, v96, trim):
-    """Net charge into vctrl of one coincident ref and div edge pair: the model bench's pulse
-    pair run with only its coincident copy at the trim code."""
+    """Net charge into vctrl of the second of two coincident ref and div edge pairs, at the trim
+    code; the first pair sets the drivers' inner nodes as a locked cycle leaves them."""
     vdd = env["vdd"]
     levels = {"hold": 0, "pre": 0, "cal": 0, "half": 0, **trim_bits(trim)}
     body = f"""
@@ -44,7 +48,7 @@ vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.15n 0)
 xbrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 {edge_sources("ref", EDGE, vdd)}
 {edge_sources("div", EDGE, vdd)}
-xpfd vdd 0 rst ref div up dn pfd
+xpfd vdd 0 rst ref div up dn slip div_late pfd
 {logic_sources("", levels, vdd)}
 ibias vdd_bias ibias 10u
 vctrl vctrl 0 {v96}
@@ -52,15 +56,16 @@ xcp vdd 0 ibias up dn hold pre cal half t4 t3 t2 t1 t0 vctrl vcap dum dum cp_cor
 ccmp_vcap vcap 0 10f
 .options reltol=1e-5 chgtol=1e-15 klu
 """
-    start, stop = EDGE - 2e-9, EDGE + PAIR_WINDOW
+    # rounded, so that the run ends exactly where the printed stop time says
+    start, stop = READ - 2e-9, round(READ + PAIR_WINDOW, 12)
     half = vdd / 2
     control = f"""
 save i(vctrl) v(up) v(dn)
 tran 0.5n {stop:.6e} 0 2n
 meas tran q integ i(vctrl) from={start:.6e} to={stop:.6e}
-meas tran up_on when v(up)={half} rise=1
-meas tran up_off when v(up)={half} fall=1
-meas tran dn_on when v(dn)={half} rise=1
+meas tran up_on when v(up)={half} rise=2
+meas tran up_off when v(up)={half} fall=2
+meas tran dn_on when v(dn)={half} rise=2
 let q_fc = 1e15*q
 let reset_ps = 1e12*(up_off - up_on)
 let skew_ps = 1e12*(up_on - dn_on)
@@ -69,7 +74,7 @@ echo "reset_ps = $&reset_ps"
 echo "skew_ps = $&skew_ps"
 write pair.raw i(vctrl) v(up) v(dn)
 """
-    figures = simulate(env, "pair", "pfd driving cp_core, one coincident edge pair", body, control)
+    figures = simulate(env, "pair", "pfd driving cp_core, two coincident edge pairs", body, control)
     charge = figure(figures, "q_fc", "pair") * 1e-15
     waves = measure.read_raw(env["dir"] / "pair.raw")
     time, current = measure.trace(waves, "time"), measure.trace(waves, "i(vctrl)")
@@ -98,6 +103,7 @@ def main():
         "overlap_fc": pumps["mismatch"][pumps["trim"]] * pair["reset"] * 1e15,
         "reset_ps": pair["reset"] * 1e12,
         "skew_ps": pair["skew"] * 1e12,
+        "skew_abs_ps": abs(pair["skew"]) * 1e12,
         "v96_v": vco["v96"],
         "trim": pumps["trim"],
         "icp_ua": pumps["icp"] * 1e6,

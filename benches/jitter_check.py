@@ -107,7 +107,7 @@ def transient_run(env, v96, seed, tables, levels, devices, output, period):
              "xfilter vctrl rst 0 loop_filter", "vrst rst 0 0",
              f".ic v(vctrl)={v96} v(xfilter.nz)={v96}"]
     for copy in COPIES:
-        lines += [f"* {copy.upper()}", f"x{copy} vdd 0 vctrl clk_{copy} vco", noise_runs.clock_load(copy)]
+        lines += [f"* {copy.upper()}", f"x{copy} vdd 0 vdd vctrl clk_{copy} vco", noise_runs.clock_load(copy)]
         if copy in ("ring", "all"):
             lines += ring_sources(copy, tables, devices)
         if copy in ("bias", "all"):
@@ -159,7 +159,7 @@ def bias_levels(env, v96, network):
                    - set(noise_runs.SUPPLIES) - {"vctrl"})
     body = f"""vsupply vdd 0 {env['vdd']}
 vctrl vctrl 0 {v96}
-xvco vdd 0 vctrl clk vco"""
+xvco vdd 0 vdd vctrl clk vco"""
     control = "op\n" + "\n".join(f'let v_{name} = v(xvco.{name})\necho "v_{name} = $&v_{name}"' for name in nodes)
     figures = simulate(env, "bias_op", "operating point of the vco's bias network", body, control)
     voltages = {"vdd": np.array([env["vdd"]]), "vss": np.zeros(1), "vctrl": np.array([v96])}

@@ -217,7 +217,7 @@ def ring_deck(vdd, v96, stage, plan):
              f"vctrl_bias vctrl_bias 0 {steps([0, 0, 0, 0, CONTROL_STEP, -CONTROL_STEP], START, window, v96)}"]
     for copy in plan["copies"]:
         control = "vctrl_bias" if copy == "bias" else "vctrl"
-        lines += [f"* {copy.upper()}", f"x{copy} vdd 0 {control} clk_{copy} vco", clock_load(copy)]
+        lines += [f"* {copy.upper()}", f"x{copy} vdd 0 vdd {control} clk_{copy} vco", clock_load(copy)]
     for copy, (node, charge) in plan["impulses"].items():
         lines.append(f"i{copy} 0 x{copy}.{node} pulse(0 {charge / area:.6e} {START:.6e} {rise:.1e} "
                      f"{fall:.1e} {top:.1e} {plan['spacing']:.6e})")
@@ -433,7 +433,7 @@ def bias_noise_run(env, v96, stage, white=False):
     outputs += [(f"{a}-{b}", f"v(xvco.{a},xvco.{b})") for i, a in enumerate(nodes) for b in nodes[i + 1:]]
     body = f"""vsupply vdd 0 {vdd}
 vctrl vctrl 0 dc {v96} ac 1
-xvco vdd 0 vctrl clk vco
+xvco vdd 0 vdd vctrl clk vco
 xload1 clk 0 0 vdd vdd out1 sky130_fd_sc_hd__buf_2
 xload2 clk 0 0 vdd vdd out2 sky130_fd_sc_hd__buf_2
 cout out1 0 50f"""

@@ -18,7 +18,9 @@ vref ref_src 0 pwl(0 0
 + 129.945n 0 130.095n {vdd} 134.945n {vdd} 135.095n 0
 + 149.925n 0 150.075n {vdd} 154.925n {vdd} 155.075n 0
 + 159.925n 0 160.075n {vdd} 164.925n {vdd} 165.075n 0
-+ 169.925n 0 170.075n {vdd} 174.925n {vdd} 175.075n 0)
++ 169.925n 0 170.075n {vdd} 174.925n {vdd} 175.075n 0
++ 189.925n 0 190.075n {vdd} 209.925n {vdd} 210.075n 0
++ 229.925n 0 230.075n {vdd} 249.925n {vdd} 250.075n 0)
 vdiv div_src 0 pwl(0 0
 + 2.425n 0 2.575n {vdd} 7.425n {vdd} 7.575n 0
 + 9.925n 0 10.075n {vdd} 14.925n {vdd} 15.075n 0
@@ -28,8 +30,10 @@ vdiv div_src 0 pwl(0 0
 + 89.925n 0 90.075n {vdd} 94.925n {vdd} 95.075n 0
 + 109.925n 0 110.075n {vdd} 114.925n {vdd} 115.075n 0
 + 129.925n 0 130.075n {vdd} 134.925n {vdd} 135.075n 0
-+ 164.925n 0 165.075n {vdd} 169.925n {vdd} 170.075n 0)
-vrst rst_src 0 pwl(0 {vdd} 4.925n {vdd} 5.075n 0 154.925n 0 155.075n {vdd})
++ 164.925n 0 165.075n {vdd} 169.925n {vdd} 170.075n 0
++ 199.925n 0 200.075n {vdd} 219.925n {vdd} 220.075n 0
++ 229.925n 0 230.075n {vdd} 249.925n {vdd} 250.075n 0)
+vrst rst_src 0 pwl(0 {vdd} 4.925n {vdd} 5.075n 0 154.925n 0 155.075n {vdd} 184.925n {vdd} 185.075n 0)
 
 * INPUT BUFFERS
 xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_1
@@ -37,18 +41,19 @@ xbuf_div div_src 0 0 vdd vdd div sky130_fd_sc_hd__buf_1
 xbuf_rst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
-xdut vdd 0 rst ref div up dn pfd
+xdut vdd 0 rst ref div up dn slip div_late pfd
 
 * PUMP DRIVER LOADS
-* cp_core's drivers present about 20 um of gate on up and 14 um on dn. The wire is in the pfd.
+* cp_core's drivers present about 20 um of gate on up and 17 um on dn. The wire is in the pfd.
 xload_up1 up 0 0 vdd vdd load_up1 sky130_fd_sc_hd__inv_4
 xload_up2 up 0 0 vdd vdd load_up2 sky130_fd_sc_hd__inv_4
 xload_up3 up 0 0 vdd vdd load_up3 sky130_fd_sc_hd__inv_4
 xload_dn1 dn 0 0 vdd vdd load_dn1 sky130_fd_sc_hd__inv_4
 xload_dn2 dn 0 0 vdd vdd load_dn2 sky130_fd_sc_hd__inv_4
+xload_dn3 dn 0 0 vdd vdd load_dn3 sky130_fd_sc_hd__inv_2
 
-.save v(vdd) v(up) v(dn) v(ref) v(div) v(rst)
-.tran 10p 180n
+.save v(vdd) v(up) v(dn) v(ref) v(div) v(rst) v(slip) v(div_late)
+.tran 10p 275n
 
 .control
 run
@@ -114,7 +119,21 @@ end
 
 print reset_ns reset_dn_ns up_dn_skew_ps
 print error_ref5_ps error_ref10_ps error_ref20_ps error_div5_ps error_div10_ps error_div20_ps
+* LOCK DETECTOR
+* tau from div to div_late at the coincident pair; a cycle is quiet after coincident pairs,
+* slipped after div lags by 10 ns, and quiet again after the next coincident pair
+meas tran tau trig v(div) val=half rise=1 td=225n targ v(div_late) val=half rise=1 td=225n
+let tau_ns = tau*1e9
+meas tran slip_quiet find v(slip) at=25n
+meas tran slip_lagging find v(slip) at=220n
+meas tran slip_again find v(slip) at=270n
+let slip_correct = 0
+if slip_quiet < 0.1*half and slip_lagging > 1.8*half and slip_again < 0.1*half
+  let slip_correct = 1
+end
+
 print dead_zone_ps rst_holds rst_clears
+print tau_ns slip_correct
 rusage time
 .endc
 .end

@@ -23,6 +23,11 @@ def figures(waves, vdd, released):
     ready = measure.rising_edges(time, measure.trace(waves, "ready"), vdd / 2)
     if ready.size == 0:
         raise measure.MeasureError("ready never rose")
+    lock = measure.trace(waves, "lock")
+    lock_rise = measure.rising_edges(time, lock, vdd / 2)
+    lock_fall = measure.rising_edges(time, vdd - lock, vdd / 2)
+    if lock_rise.size == 0:
+        raise measure.MeasureError("lock never rose")
     hold = measure.trace(waves, "xdut.hold")
     search = measure.rising_edges(time, hold, vdd / 2)
     release = measure.rising_edges(time, vdd - hold, vdd / 2)
@@ -39,16 +44,36 @@ def figures(waves, vdd, released):
     # Spread after ready
     phase = measure.phase_errors(ref, div, ready[0])
     phase_spread, phase_stderr = measure.spread(phase)
-    error = (frequency[after] / TARGET_HZ - 1) * 100
-    # The windows overlap, so only every WINDOW_CYCLES-th one counts for the standard error
-    error_spread, error_stderr = measure.spread(error, stride=WINDOW_CYCLES)
+    # The tail holds only five independent 8-cycle windows, so the spread and the standard
+    # error of the frequency error come from the one-cycle errors, the phase steps.
+    cycle_error = -np.diff(phase) * REF_HZ * 100
+    error_spread, error_stderr = measure.spread(cycle_error)
+
+    # The search opens the loop on purpose, so lock is judged up to its start.
+    lock_at = released + measure.lock_time(ends, frequency, TARGET_HZ, TOLERANCE, released, until=search[0])
+
+    # Stopped reference
+    # The bench stops the reference after the tail, so lock must be high at the last ref edge
+    # and fall after it.
+    last_ref = ref[-1]
+    if time[-1] - last_ref < 2 / REF_HZ:
+        raise measure.MeasureError("the run ends before the reference has been stopped for two periods")
+    if np.interp(last_ref, time, lock) < vdd / 2:
+        raise measure.MeasureError("lock is already low at the last reference edge")
+    falls = lock_fall[lock_fall > last_ref]
+    if falls.size == 0:
+        raise measure.MeasureError("lock did not fall after the reference stopped")
+    drops = np.count_nonzero((lock_fall > ready[0]) & (lock_fall < last_ref))
 
     return {
         "trim_start": measure.code_at(time, bits, vdd, released + 1e-6),
-        "trim": measure.code_at(time, bits, vdd, time[-1]),
-        # The search opens the loop on purpose, so lock is judged up to its start.
-        "lock_us": measure.lock_time(ends, frequency, TARGET_HZ, TOLERANCE, released, until=search[0]) * 1e6,
-        "search_us": search[0] * 1e6,
+        "trim": measure.code_at(time, bits, vdd, last_ref),
+        "lock_us": (lock_at - released) * 1e6,
+        "lock_flag_us": (lock_rise[0] - released) * 1e6,
+        "lock_delay_us": (lock_rise[0] - lock_at) * 1e6,
+        "search_after_flag_ns": (search[0] - lock_rise[0]) * 1e9,
+        "search_us": (search[0] - released) * 1e6,
+        "ready_us": (ready[0] - released) * 1e6,
         "settling_error_pct": float(np.max(np.abs(frequency[settling] / TARGET_HZ - 1)) * 100),
         "freq_error_pct": float(np.max(np.abs(frequency[after] / TARGET_HZ - 1)) * 100),
         "freq_spread_pct": error_spread,
@@ -59,7 +84,9 @@ def figures(waves, vdd, released):
         "spo_stderr_ps": phase_stderr * 1e12,
         "phase_step_rms_ps": measure.step_rms(phase) * 1e12,
         "spo_cycles": phase.size,
-        "ready_us": ready[0] * 1e6,
+        "lock_drops_after_ready": drops,
+        "lock_fall_periods": (falls[0] - last_ref) * REF_HZ,
+        "sim_us": time[-1] * 1e6,
     }
 
 
@@ -67,7 +94,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the pll bench from its raw file")
     parser.add_argument("raw", nargs="?", default=None, help="raw file (default: $SIGNOFF_DIR/pll.raw)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--release", type=float, default=0.1e-6, help="time at which rstn rises, s")
+    parser.add_argument("--release", type=float, default=0.1e-6, help="time at which en rises, s")
     args = parser.parse_args(argv)
     raw = args.raw or Path(os.environ.get("SIGNOFF_DIR", "."), "pll.raw")
     try:

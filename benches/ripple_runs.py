@@ -45,7 +45,7 @@ def ripple_run(env, v96, offsets, name, stop, reltol, settle, built):
 * TRIM CODE {code}, div {offset * 1e12:.3f} ps after ref
 {edge_sources(f"ref{suffix}", ref_at, vdd, FALL - ref_at)}
 {edge_sources(f"div{suffix}", div_at, vdd, FALL - div_at)}
-xpfd{suffix} vdd 0 rst ref{suffix} div{suffix} up{suffix} dn{suffix} pfd
+xpfd{suffix} vdd 0 rst ref{suffix} div{suffix} up{suffix} dn{suffix} slip{suffix} div_late{suffix} pfd
 {sources}
 xcp{suffix} vdd 0 ibias{suffix} up{suffix} dn{suffix} c{suffix}_hold c{suffix}_pre c{suffix}_cal c{suffix}_half
 + c{suffix}_t4 c{suffix}_t3 c{suffix}_t2 c{suffix}_t1 c{suffix}_t0 vctrl{suffix} vcap{suffix} dum{suffix} dum{suffix} cp_core

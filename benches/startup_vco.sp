@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * The ring starts from the discharged filter, as in the product. It gets no .ic,
 * because its start from the ramp is what is shown here.
 vfilter filter 0 0
-xvco vdd 0 filter clk vco
+xvco vdd 0 vdd filter clk vco
 
 * LOADS
 vrstn rstn 0 0

@@ -23,7 +23,7 @@ vrstn_src rstn_src 0 pwl(0 0 30n 0 30.15n {vdd})
 xrstn rstn_src 0 0 vdd vdd rstn sky130_fd_sc_hd__buf_2
 
 * DEVICES UNDER TEST
-xvco vdd_vco 0 vctrl clk vco
+xvco vdd_vco 0 vdd_vco vctrl clk vco
 xdiv vdd 0 clk rstn div divider
 
 * LOADS

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan and who worked concrete cases by hand. A second reading of the
 plan added case SR1. A review of the first whole-loop cut added cases FC1 to FC6, and a review
 of the first release, which read its netlists, benches and raw files and re-ran some decks,
-added cases RV1 to RV5 and PR2, PR5 and PR6. Each row names the test or run that covers it.
+added cases RV1 to RV5 and PR2, PR5 and PR6. A review of the figures step and of the plan for
+the lock flag, power-down and modes added cases RV6 to RV8, PR3, PR4, M1 and M2. Each row names
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -59,13 +61,15 @@ added cases RV1 to RV5 and PR2, PR5 and PR6. Each row names the test or run that
      - major
      - rst clears both PFD flip-flops and discharges both filter capacitors. The divider must
        divide at the VCO's top frequency at every corner.
-     - ``pll`` starts from rstn released onto the discharged filter; project row
+     - ``pll`` starts from en released onto the discharged filter; project row
        ``vco_divides_at_fmax`` on every corner
    * - DR6
      - With a wait of 160 cycles, ready came too late in a 20 us run to measure frequency and
        offset after calibration.
      - major
-     - LOCK_WAIT = 128, ready at 16.2 us, rstn released at 0.1 us, run of 20 us.
+     - LOCK_WAIT = 128, ready at 16.2 us, rstn released at 0.1 us, run of 20 us. Since the lock
+       flag starts the search, LOCK_WAIT is only a time-out, en is released at 0.1 us, and the run
+       keeps 24 reference cycles after ready.
      - ``pll`` freq_error_pct and spo_ps after ready
    * - DR7
      - At an end code the mismatch part of the ripple is small against the common switching
@@ -80,7 +84,8 @@ added cases RV1 to RV5 and PR2, PR5 and PR6. Each row names the test or run that
        comparator fires adds a one-sided error.
      - minor
      - cal_ctrl changes its outputs on the falling reference edge. cmp_clk rises half a cycle
-       after cal falls. Every bridge delay is set.
+       after cal falls. Every bridge delay is set. lock alone may also fall asynchronously, when
+       the reference is lost, and it gates no pump signal.
      - ``pll`` spo_ps after release; the ``logic`` bench checks the edge of every output and
        cmp_clk half a cycle after cal falls
    * - DR9
@@ -235,3 +240,63 @@ added cases RV1 to RV5 and PR2, PR5 and PR6. Each row names the test or run that
      - The residual correction is printed and held under 0.3 dB. The pll run ends 32
        reference cycles after ready.
      - project row ``ripple_residual``; ``pll`` spo_stderr_ps and spo_cycles
+   * - PR3
+     - At ss_cold the loop is within 0.05 % at 6.84 us and the 32nd quiet cycle comes 1.0 to
+       1.6 us later, so ready comes at 13.3 to 14.0 us. A flag before the 0.05 % point would
+       start the search on a loop that has not locked.
+     - major
+     - Ready within 14 us of en. The flag's delay after the 0.05 % point is printed and must
+       never be negative.
+     - project rows ``lock_flag_delay`` and ``ready_after_en`` (``pll``, every corner)
+   * - PR4
+     - With the loop locked the reference stops. dn stays high, vctrl falls to 0 V in about
+       2.5 us and clk_out drops to 29 to 48 MHz, but ready stays high and nothing tells the
+       microcontroller.
+     - major
+     - A lock flag that falls when two delayed div edges pass with no ref edge.
+     - project row ``lock_fall`` (``pll`` stops the reference 24 periods after ready, every
+       corner); the logic testbench's ``lock_loss`` and ``lock_return`` checks
+   * - RV6
+     - The sign-off's benches took 272 CPU-minutes, about 145 minutes on a 2-core machine, over
+       CI's 120. In the pll run the loop sat locked from 4.4 to 6.9 us until LOCK_WAIT ended at
+       10.73 us.
+     - serious
+     - The lock flag starts the search. SETTLE is 12 cycles after a tight run at ss_cold. The
+       tail is 24 cycles, and the run stops four periods after the reference does, so each
+       corner's run ends with its own ready.
+     - CPU time printed by ``.ci/run`` against the budget; ``ci_time`` in ``signoff/pending``
+       while it is missed; the tight run in the note on the pll bench's accuracy
+   * - RV7
+     - The loop sat at +15.8 to +17.1 ps at the three corners and at +30.8 ps in a tight run on
+       the ss, -40 C die at 1.98 V, while the pfd-driven pair's net charge put the balance within
+       a few ps of zero. The pair run did not predict the loop.
+     - major
+     - Runs that change one thing at a time find what else sets the offset.
+     - the note on the loop offset; ``spo_ps`` and its standard error at every corner; a tight
+       crossed run in the note on the crossed corners
+   * - RV8
+     - For coincident ref and div, up rose 10.8 to 17.9 ps after dn at every corner and supply
+       end, because up drove 20 um of driver gate in cp_core and dn 14 um. 3 um more gate on dn
+       balanced the skew but raised the pair's charge at 1.62 V over 1.5 fC.
+     - major
+     - dn's first inverter in cp_core loads dn like up, and the drivers' charge is balanced with
+       it.
+     - project rows ``pfd_skew`` (``charge``, at most 5 ps at 1.62 and 1.98 V, every corner) and
+       ``switching_charge``
+   * - M1
+     - A counter clocked by div and cleared by ref trips in lock, because div edges fall on either
+       side of the ref edges from cycle to cycle, so lock would fall in most tails.
+     - serious
+     - The loss counter is clocked by div_late, div delayed by the lock detector's tau (2 to
+       5 ns), and a ref edge always comes before its div_late edge in lock.
+     - the logic testbench's ``lock_held`` check (div alternating +-20 ps about ref for 200
+       cycles); project rows ``lock_held`` and ``lock_fall`` (``pll``); project rows ``pfd_tau``
+       and ``pfd_slip`` (``pfd``)
+   * - M2
+     - The budget table used stale rates, so a 1500 CPU-s pll run bought 9.2 to 9.5 us while
+       ready alone came at 11 to 14 us, and a whole-loop run of another mode sat in CI outside
+       the budget.
+     - serious
+     - The budget from measured rates, 210 CPU-minutes in all. Whole-loop runs of other modes,
+       crossed corners and tight tolerances are make targets.
+     - as RV6

@@ -43,23 +43,28 @@ def draw(argv=None):
         search = measure.rising_edges(time, hold, vdd / 2)
         release = measure.rising_edges(time, vdd - hold, vdd / 2)
         ready = measure.rising_edges(time, measure.trace(waves, "ready"), vdd / 2)
+        lock = measure.trace(waves, "lock")
+        lock_rise = measure.rising_edges(time, lock, vdd / 2)
+        lock_fall = measure.rising_edges(time, vdd - lock, vdd / 2)
     except measure.MeasureError as error:
         raise plot_run.RunError(str(error)) from None
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(time * 1e6, vctrl, linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Lock and trim search, pll bench, {args.corner}, {vdd} V, {source}", fontsize=10)
+    top.set_title(f"Lock, trim search and stopped reference, pll bench, {args.corner}, {vdd} V, {source}", fontsize=8)
     top.grid(alpha=0.3)
 
-    # TRIM SEARCH AND READY
+    # LOCK FLAG, TRIM SEARCH AND READY
     for axis in (top, bottom):
         if search.size and release.size:
             axis.axvspan(search[0] * 1e6, release[0] * 1e6, color="tab:orange", alpha=0.2)
         if ready.size:
             axis.axvline(ready[0] * 1e6, color="0.3", linestyle="--", linewidth=0.8)
-    top.text(0.99, 0.05, "shaded: trim search (hold), dashed: ready", transform=top.transAxes,
-             ha="right", fontsize=8)
+        for edge in (*lock_rise[:1], *lock_fall[-1:]):
+            axis.axvline(edge * 1e6, color="tab:red", linestyle=":", linewidth=0.8)
+    top.text(0.99, 0.05, "shaded: trim search (hold), dashed: ready, dotted: lock rises and falls",
+             transform=top.transAxes, ha="right", fontsize=8)
 
     bottom.plot(ends * 1e6, frequency / 1e6, ".-", markersize=2, linewidth=0.6)
     target_mhz = pll_post.TARGET_HZ / 1e6

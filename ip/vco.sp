@@ -1,14 +1,23 @@
-.subckt vco vdd vss vctrl clk
+.subckt vco vdd vss en vctrl clk
 
 * V-TO-I
 xmi ni vctrl nsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moderate inversion, near its zero-TC point
-xrdeg nsrc vss vss sky130_fd_pr__res_high_po w=0.69 l=17 $ sets Kvco near 200 MHz/V
+xrdeg nsrc ndeg vss sky130_fd_pr__res_high_po w=0.69 l=16.6 $ sets Kvco near 200 MHz/V, shortened for xmen_deg's 2 % in series
+xmen_deg ndeg en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the V-to-I with en low
 xmpd ni ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps ni near 0.6 V at ss_cold 1.62 V
 
 * SUPPLY-TRACKING BLEED
 * About 8 uA of (vdd - Vsg)/R flows at tt, so the ring runs from vctrl = 0 and
 * the ring current rises with vdd, which offsets the 1/vdd slope of the stage delay.
-xrbleed ni vss vss sky130_fd_pr__res_high_po w=0.35 l=140
+xrbleed ni nbleed vss sky130_fd_pr__res_high_po w=0.35 l=140
+xmen_bleed nbleed en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the bleed with en low, 0.6 % of xrbleed when on
+
+* POWER-DOWN
+* nbleed sits within 10 mV of vss while the bleed switch is on, and follows ni to vdd
+* when it is off. It serves as the inverted enable for the nb clamp.
+xmoff_ni ni en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the headers and xmpn
+xmoff_nb nb nbleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns off the footers, so xmpn's leakage cannot bias them
+xmoff_r5 r5 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks clk low, because r5 left to leakage settles part-way up and the buffer then conducts
 
 * NMOS BIAS
 xmpn nb ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,11 +1,14 @@
-// Start-up trim of the charge pump's up source by successive approximation.
+// Lock flag and start-up trim of the charge pump's up source by successive approximation.
 module cal_ctrl #(
-    parameter int LOCK_WAIT = 128,   // reference cycles from reset release to the search
-    parameter int SETTLE    = 36     // reference cycles from release of hold to ready
+    parameter int LOCK_WAIT = 128,   // reference cycles from reset release to the search at the latest
+    parameter int SETTLE    = 12,    // reference cycles from release of hold to ready
+    parameter int QUIET     = 32     // quiet reference cycles that raise lock, at least 2
 ) (
     input  logic       clk,          // 12 MHz reference
     input  logic       rstn,
     input  logic       cmp,          // vcap above dum: too much up current
+    input  logic       slip,         // the last cycle's phase error exceeded tau
+    input  logic       div_late,     // divider output delayed by tau
     output logic [4:0] trim,
     output logic       hold,
     output logic       pre,
@@ -13,15 +16,64 @@ module cal_ctrl #(
     output logic       half,
     output logic       cmp_clk,
     output logic       ready,
-    output logic       rail
+    output logic       rail,
+    output logic       lock
 );
 
     typedef enum logic [1:0] {WAIT, SEARCH, SETTLING, DONE} state_t;
 
-    state_t     state;
-    logic [7:0] count;
-    logic [2:0] bit_index;
-    logic [2:0] phase;
+    localparam int QUIET_BITS = $clog2(QUIET);
+
+    state_t                state;
+    logic [7:0]            count;
+    logic [2:0]            bit_index;
+    logic [2:0]            phase;
+    logic [QUIET_BITS-1:0] quiet;        // consecutive quiet cycles, held at QUIET - 1 in lock
+    logic                  ref_toggle;
+    logic                  ref_seen;     // ref_toggle at the last div_late edge
+    logic                  lost;         // no reference edge between the last two div_late edges
+    logic                  lock_rstn;
+    logic                  quiet_full;
+
+    // REFERENCE LOSS
+    // With the reference stopped nothing on clk can act, so the loss is found on div_late and
+    // clears lock and the quiet count asynchronously. lost comes straight from a flop, so the
+    // clear cannot glitch.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn)
+            ref_toggle <= 1'b0;
+        else
+            ref_toggle <= ~ref_toggle;
+    end
+
+    always_ff @(posedge div_late or negedge rstn) begin
+        if (!rstn) begin
+            ref_seen <= 1'b0;
+            lost     <= 1'b0;
+        end else begin
+            ref_seen <= ref_toggle;
+            lost     <= ref_toggle == ref_seen;
+        end
+    end
+
+    assign lock_rstn = rstn & ~lost;
+
+    // LOCK
+    assign quiet_full = quiet == QUIET_BITS'(QUIET - 1);
+
+    always_ff @(negedge clk or negedge lock_rstn) begin
+        if (!lock_rstn) begin
+            quiet <= '0;
+            lock  <= 1'b0;
+        end else if (slip) begin
+            quiet <= '0;
+            lock  <= 1'b0;
+        end else if (quiet_full) begin
+            lock <= 1'b1;
+        end else begin
+            quiet <= quiet + 1'b1;
+        end
+    end
 
     // SEQUENCER
     // Every output but cmp_clk changes on the falling edge, half a cycle away
@@ -41,8 +93,9 @@ module cal_ctrl #(
             rail      <= 1'b0;
         end else begin
             case (state)
+                // The search starts on the edge that raises lock, or at the time-out
                 WAIT: begin
-                    if (count == 8'(LOCK_WAIT - 1)) begin
+                    if ((quiet_full && !slip) || count == 8'(LOCK_WAIT - 1)) begin
                         state     <= SEARCH;
                         count     <= '0;
                         hold      <= 1'b1;

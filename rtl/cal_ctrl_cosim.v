@@ -1,27 +1,32 @@
 // Co-simulation wrapper of cal_ctrl for d_cosim: one input and one output vector.
 module cal_ctrl_cosim #(
     parameter integer LOCK_WAIT = 128,
-    parameter integer SETTLE    = 36
+    parameter integer SETTLE    = 12,
+    parameter integer QUIET     = 32
 ) (
-    input  wire [2:0]  inputs,       // ref rstn cmp
-    output wire [11:0] outputs       // trim[4:0] hold pre cal half cmp_clk ready rail
+    input  wire [4:0]  inputs,       // ref rstn cmp slip div_late
+    output wire [12:0] outputs       // trim[4:0] hold pre cal half cmp_clk ready rail lock
 );
 
     cal_ctrl #(
         .LOCK_WAIT (LOCK_WAIT),
-        .SETTLE    (SETTLE)
+        .SETTLE    (SETTLE),
+        .QUIET     (QUIET)
     ) core (
-        .clk     (inputs[2]),
-        .rstn    (inputs[1]),
-        .cmp     (inputs[0]),
-        .trim    (outputs[11:7]),
-        .hold    (outputs[6]),
-        .pre     (outputs[5]),
-        .cal     (outputs[4]),
-        .half    (outputs[3]),
-        .cmp_clk (outputs[2]),
-        .ready   (outputs[1]),
-        .rail    (outputs[0])
+        .clk      (inputs[4]),
+        .rstn     (inputs[3]),
+        .cmp      (inputs[2]),
+        .slip     (inputs[1]),
+        .div_late (inputs[0]),
+        .trim     (outputs[12:8]),
+        .hold     (outputs[7]),
+        .pre      (outputs[6]),
+        .cal      (outputs[5]),
+        .half     (outputs[4]),
+        .cmp_clk  (outputs[3]),
+        .ready    (outputs[2]),
+        .rail     (outputs[1]),
+        .lock     (outputs[0])
     );
 
 endmodule

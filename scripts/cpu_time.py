@@ -11,6 +11,12 @@ from pathlib import Path
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = +([\d.]+)")
 COMMAND = re.compile(r"^cpu_s = +([\d.]+)$", re.M)
+SIMULATED = re.compile(r"^sim_us = +([\d.eE+-]+)$", re.M)
+
+# CPU seconds a run, from the plan's CI budget; the short benches share the rest
+PER_RUN = {"pll": 2100, "cal": 40, "model": 400}
+SHARED = {("margin", "charge", "drift"): 1000}
+TOTAL = 210 * 60
 
 
 def main(folder):
@@ -24,6 +30,7 @@ def main(folder):
     if not logs:
         print(f"cpu_time: no run log under {folder}/spec", file=sys.stderr)
         return 1
+    simulated = []
     for log in logs:
         bench = log.parent.parent.name
         text = log.read_text(errors="replace")
@@ -38,9 +45,20 @@ def main(folder):
         seconds[bench] += value
         runs[bench] += 1
         longest[bench] = max(longest[bench], value)
+        span = SIMULATED.findall(text)
+        if span:
+            simulated.append((bench, log.parent.name, value, float(span[-1])))
     for bench in sorted(seconds):
-        print(f"cpu: bench {bench}: {runs[bench]} runs, {seconds[bench]:.0f} s in all, longest {longest[bench]:.0f} s")
-    print(f"cpu: all benches: {sum(seconds.values()):.0f} s")
+        budget = f", budget {PER_RUN[bench]} s a run" if bench in PER_RUN else ""
+        print(f"cpu: bench {bench}: {runs[bench]} runs, {seconds[bench]:.0f} s in all, "
+              f"longest {longest[bench]:.0f} s{budget}")
+    for bench, run, value, span in simulated:
+        print(f"cpu: bench {bench}, {run}: {value:.0f} s for {span:.2f} us simulated")
+    for group, budget in SHARED.items():
+        used = sum(seconds[bench] for bench in group if bench in seconds)
+        print(f"cpu: {', '.join(group)}: {used:.0f} s in all, budget {budget} s")
+    total = sum(seconds.values())
+    print(f"cpu: all benches: {total:.0f} s ({total / 60:.0f} CPU-minutes, budget {TOTAL // 60})")
     for log in unread:
         print(f"cpu_time: {log.relative_to(folder)} has no CPU time in it", file=sys.stderr)
     return 1 if unread else 0

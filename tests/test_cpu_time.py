@@ -22,6 +22,18 @@ def test_sums_and_longest_by_bench(tmp_path, capsys):
     assert "cpu: bench cal: 2 runs, 50 s in all, longest 30 s" in out
     assert "cpu: bench pll: 1 runs, 900 s in all, longest 900 s" in out
     assert "cpu: all benches: 950 s" in out
+    assert "budget 40 s a run" in out
+
+
+def test_simulated_time_beside_the_cpu(tmp_path, capsys):
+    make_run(tmp_path, "pll", "tt", "sim_us = 1.2730000000e+01\n" + LINE.format(2000))
+    make_run(tmp_path, "charge", "tt", "cpu_s = 400\n", "command.log")
+    make_run(tmp_path, "margin", "tt", "cpu_s = 700\n", "command.log")
+    assert cpu_time.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "cpu: bench pll, tt: 2000 s for 12.73 us simulated" in out
+    assert "cpu: margin, charge, drift: 1100 s in all, budget 1000 s" in out
+    assert "cpu: all benches: 3100 s (52 CPU-minutes, budget 210)" in out
 
 
 def test_log_without_analysis_time_is_named_and_fails(tmp_path, capsys):

@@ -188,13 +188,17 @@ def test_code_at_bit_order():
 
 # RAW FILES AND THE PLL FIGURES
 
-def loop_waves(offset=25e-12, ready_at=16.2e-6):
+def loop_waves(offset=25e-12, ready_at=16.2e-6, lock_at=10.6e-6, ref_stop=18.3e-6, fall_after=1 / 12e6 + 3e-9):
     time = np.linspace(0, 20e-6, 400001)
+    ref = square(time, 1 / 12e6, delay=20e-9)
+    ref[time > ref_stop] = 0.0
+    last_rise = 20e-9 + np.floor((ref_stop - 20e-9) * 12e6) / 12e6
     return {
         "time": time,
-        "xdut.ref_i": square(time, 1 / 12e6, delay=20e-9),
+        "xdut.ref_i": ref,
         "xdut.div": square(time, 1 / 12e6, delay=20e-9 + offset),
         "ready": np.where(time > ready_at, VDD, 0.0),
+        "lock": np.where((time > lock_at) & (time < last_rise + fall_after), VDD, 0.0),
         "xdut.hold": np.where((time > 10.7e-6) & (time < 13.2e-6), VDD, 0.0),
         **{f"xdut.t{bit}": np.full(time.size, VDD * (bit in (0, 2, 3))) for bit in range(5)},
     }
@@ -219,7 +223,53 @@ def test_pll_figures_search_window():
     found = pll_post.figures(waves, VDD, 0.1e-6)
     assert found["lock_us"] < 1
     assert found["settling_error_pct"] > 0.05
-    assert found["search_us"] == pytest.approx(10.7, abs=0.01)
+    assert found["search_us"] == pytest.approx(10.6, abs=0.01)
+
+
+def test_pll_lock_flag_known_answer():
+    found = pll_post.figures(loop_waves(), VDD, 0.1e-6)
+    # div's first edge lags ref's, so the first whole 8-cycle window ends at ref edge 9
+    assert found["lock_us"] == pytest.approx(0.02 + 9 / 12 - 0.1, abs=1e-3)
+    assert found["lock_flag_us"] == pytest.approx(10.5, abs=1e-3)
+    assert found["lock_delay_us"] == pytest.approx(10.6 - 0.02 - 9 / 12, abs=1e-3)
+    assert found["search_after_flag_ns"] == pytest.approx(100, abs=1)
+    assert found["ready_us"] == pytest.approx(16.1, abs=1e-3)
+    assert found["lock_fall_periods"] == pytest.approx(1 + 3e-9 * 12e6, abs=1e-3)
+    assert found["lock_drops_after_ready"] == 0
+    assert found["sim_us"] == pytest.approx(20, abs=1e-3)
+
+
+def test_pll_lock_fall_counts_from_the_last_ref_edge():
+    slow = pll_post.figures(loop_waves(fall_after=2.5 / 12e6), VDD, 0.1e-6)
+    fast = pll_post.figures(loop_waves(fall_after=0.5 / 12e6), VDD, 0.1e-6)
+    assert slow["lock_fall_periods"] == pytest.approx(2.5, abs=1e-3)
+    assert fast["lock_fall_periods"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_pll_lock_drop_in_the_tail_is_counted():
+    waves = loop_waves()
+    time = waves["time"]
+    waves["lock"][(time > 17e-6) & (time < 17.2e-6)] = 0.0
+    assert pll_post.figures(waves, VDD, 0.1e-6)["lock_drops_after_ready"] == 1
+
+
+def test_pll_lock_must_fall_after_the_reference_stops():
+    waves = loop_waves()
+    waves["lock"] = np.where(waves["time"] > 10.6e-6, VDD, 0.0)
+    with pytest.raises(measure.MeasureError, match="did not fall"):
+        pll_post.figures(waves, VDD, 0.1e-6)
+    early = loop_waves(fall_after=-10e-9)
+    with pytest.raises(measure.MeasureError, match="already low"):
+        pll_post.figures(early, VDD, 0.1e-6)
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        pll_post.figures(loop_waves(ref_stop=19.95e-6), VDD, 0.1e-6)
+
+
+def test_pll_figures_need_lock():
+    waves = loop_waves()
+    waves["lock"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError, match="lock never rose"):
+        pll_post.figures(waves, VDD, 0.1e-6)
 
 
 def test_pll_figures_need_hold():
@@ -241,7 +291,8 @@ def test_pll_figures_spread():
     assert found["spo_spread_ps"] == pytest.approx(15, abs=0.5)
     assert found["phase_step_rms_ps"] == pytest.approx(30, abs=1)
     assert found["spo_stderr_ps"] == pytest.approx(15 / np.sqrt(found["spo_cycles"]), rel=0.1)
-    assert found["freq_spread_pct"] < 1e-3
+    # One-cycle frequency errors of +-30 ps in 83.3 ns
+    assert found["freq_spread_pct"] == pytest.approx(30e-12 * 12e6 * 100, rel=0.02)
 
 
 def test_pll_figures_lead_is_absolute():

@@ -3,34 +3,50 @@
 module cal_ctrl_reset_tb;
 
     localparam longint HALF  = 41667;          // ps, 12 MHz reference
-    localparam int     LIMIT = 128 + 30 + 36 + 20;
+    localparam longint TAU   = 3000;           // ps, div_late's delay
+    localparam int     QUIET = 32;
+    localparam int     LIMIT = 128 + 30 + 12 + 20;
 
     logic        clk = 1'b0;
     logic        rstn = 1'b1;
     logic        clock_on = 1'b0;
     logic        cmp;
-    logic [11:0] outputs;                      // trim[4:0] hold pre cal half cmp_clk ready rail
+    logic        slip = 1'b0;
+    logic        div_late;
+    logic [12:0] outputs;                      // trim[4:0] hold pre cal half cmp_clk ready rail lock
     int          failures = 0;
     int          target = 11;
 
-    wire [4:0] trim  = outputs[11:7];
-    wire       ready = outputs[1];
+    wire [4:0] trim    = outputs[12:8];
+    wire       cmp_clk = outputs[3];
+    wire       ready   = outputs[2];
 
     // The wrapper is the netlist that d_cosim runs, so an output bit that it leaves
     // unconnected shows here as z.
     cal_ctrl_cosim dut (
-        .inputs  ({clk, rstn, cmp}),
+        .inputs  ({clk, rstn, cmp, slip, div_late}),
         .outputs (outputs)
     );
 
     always #(HALF) if (clock_on) clk = ~clk;
 
+    // PHASE DETECTOR
+    // The loop is quiet. slip is unknown for tau after each rising edge, while the phase
+    // detector samples, so an output computed from it there turns unknown.
+    assign #(TAU) div_late = clk;
+
+    always @(posedge clk) begin
+        slip = 1'bx;
+        #(TAU);
+        slip = 1'b0;
+    end
+
     // COMPARATOR
     // cmp is unknown except while cmp_clk is high, so that an output computed from cmp
     // outside the decision turns unknown. Icarus takes the else branch of an if on an
     // unknown value, so a condition on cmp is not caught this way.
-    always @(outputs[2])
-        cmp = outputs[2] === 1'b1 ? (trim > 5'(target)) : 1'bx;
+    always @(cmp_clk)
+        cmp = cmp_clk === 1'b1 ? (trim > 5'(target)) : 1'bx;
 
     task automatic check(string where);
         if ((^outputs) === 1'bx) begin
@@ -42,7 +58,7 @@ module cal_ctrl_reset_tb;
 
     task automatic check_reset_values(string where);
         check(where);
-        if (outputs !== {5'd16, 7'b0}) begin
+        if (outputs !== {5'd16, 8'b0}) begin
             failures++;
             $display("FAIL %s at %0t ps: outputs %b are not the reset values", where, $time, outputs);
         end
@@ -92,7 +108,7 @@ module cal_ctrl_reset_tb;
         #(HALF);
         check_reset_values("reset after ready");
         rstn = 1'b1;
-        repeat (128 + 14) @(negedge clk);
+        repeat (QUIET + 14) @(negedge clk);
         #(HALF / 2);
         rstn = 1'b0;
         #1;

@@ -12,15 +12,16 @@ and gives the spur, phase margin and jitter, and cal_ctrl has its own testbench,
 stock OpenROAD flow.
 
 ```
- ref ─► buf ─┬──────────► PFD ── up,dn ──► CP CORE ── vctrl ──┬──► VCO ── clk ──┬─► buf ─► clk_out
-             │             ▲               three legs a source │                 │
-             │             │ div           5 b trim DAC on up  │                 │
-             │             └──── ÷8 (hd cells) ◄───────────────│─────────────────┘
-             │                              │ vcap, dum    LOOP FILTER (rst discharges)
-             │                              ▼
-             │                     StrongARM comparator
-             │                              │
-             └──► cal_ctrl (SystemVerilog, d_cosim) ──► trim[4:0] hold pre cal half cmp_clk ready rail
+ ref ─► and (en) ─┬────────► PFD ── up,dn ──► CP CORE ── vctrl ──┬──► VCO ── clk ──┬─► buf ─► clk_out
+                  │           ▲   lock       three legs a source  │    (en)         │
+                  │           │   detector   5 b trim DAC on up   │                 │
+                  │           │ div   │ slip, div_late            │                 │
+                  │           └────── │ ─── ÷8 (hd cells) ◄──────── │ ────────────────┘
+                  │                   │            │ vcap, dum  LOOP FILTER (discharged while en is low)
+                  │                   │            ▼
+                  │                   │   StrongARM comparator
+                  │                   ▼            │
+                  └──► cal_ctrl (SystemVerilog, d_cosim) ──► trim[4:0] hold pre cal half cmp_clk lock ready rail
 ```
 
 | Pin | Direction | Function |
@@ -28,9 +29,10 @@ stock OpenROAD flow.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | input | 10 uA sourced into the pin from the supply; the only bias |
 | ref | input | 12 MHz reference |
-| rstn | input | active-low reset; holds the PFD, divider and cal_ctrl and discharges the filter |
+| en | input | enable. Low: every current of the IP off, the filter discharged, the logic in reset and ref gated off. Rising en starts a lock from the discharged filter |
 | clk_out | output | 96 MHz |
-| ready | output | calibration done |
+| lock | output | high after 32 consecutive quiet reference cycles (phase error under about 3 ns); falls on a slipped cycle or when the reference stops, and rises again after 32 quiet cycles |
+| ready | output | calibration done; stays high until en falls |
 | rail | output | the trim ended at code 0 or 31 |
 
 ## Results
@@ -194,6 +196,7 @@ make test             # builds cal_ctrl and runs the tests of the model, the mea
 make extract          # draws cp_core, extracts it through signoff and merges its fingers
 make crossed          # the block benches at the crossed corners (about 7 minutes on 2 cores)
 make -j2 crossed-loop # the whole loop on the ss, -40 C die at 1.98 V and the ff, 85 C die at 1.62 V
+make -j2 tight-loop   # the whole loop at tight options on the ss, -40 C die at 1.62 and 1.98 V
 make cal-windows      # one trim code read at vcal 0.6 and 1.1 V, with device bypass on and off
 make jitter-check     # the jitter estimate against a seeded transient-noise run of the VCO at tt
 make -j2 pll-accuracy # the pll bench at tt at CI's options and at tight ones, side by side
@@ -203,7 +206,6 @@ make flow             # cal_ctrl through the stock OpenROAD flow, slow and fast 
 make plots RUN=build/signoff/sitclk   # the datasheet's plots from a sign-off run's folder
 ```
 
-`make lock` prints nothing until its run ends, which takes 35 to 50 CPU-minutes on the extracted
-core. `make signoff` runs the whole
+`make lock` prints nothing until its run ends, which takes about 20 CPU-minutes. `make signoff` runs the whole
 sign-off of the loop (`signoff run signoff/sitclk.toml`). CI runs `.ci/run`, which builds
 everything, runs `make test`, and then `signoff run` on each configuration in `signoff/`.

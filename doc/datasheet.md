@@ -37,10 +37,11 @@ otherwise, every figure below comes from the CI run of commit 066167a.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| ibias | input | 10 uA sourced into the pin from the supply, the only bias (the pin sits at one Vgs) |
+| ibias | input | 10 uA sourced into the pin from the supply, the only bias (the pin sits at one Vgs while en is high) |
 | ref | input | 12 MHz reference, CMOS levels |
-| rstn | input | active-low reset |
-| clk_out | output | 96 MHz, sky130_fd_sc_hd__buf_4 drive |
+| en | input | enable, active high; low powers the IP down and holds it in reset |
+| clk_out | output | 96 MHz, sky130_fd_sc_hd__buf_4 drive; low while en is low |
+| lock | output | the loop is locked: 32 consecutive quiet reference cycles |
 | ready | output | calibration finished |
 | rail | output | the trim search ended at code 0 or 31 |
 
@@ -127,22 +128,32 @@ currents come from the run of the drawn core's own configuration.
 
 ## Start-up sequence
 
-While rstn is low, the phase detector, the divider and cal_ctrl are held in reset and both filter
-capacitors are discharged, so every start is a lock from vctrl = 0. cal_ctrl runs on the
-reference clock and changes its outputs on the falling edge, half a cycle away from the phase
-detector's pulses.
+While en is low, every current of the IP is off. The pump's bias is shunted to vss ahead of every
+mirror, the VCO's V-to-I and bleed are opened, ref is gated off, the phase detector, the divider
+and cal_ctrl are held in reset, and both filter capacitors are discharged, so every start is a
+lock from vctrl = 0. cal_ctrl runs on the reference clock and changes its outputs on the falling
+edge, half a cycle away from the phase detector's pulses.
 
 | Phase | Reference cycles | Outputs |
 |---|---|---|
-| lock wait | 128 | hold = 0, trim = 16 |
+| acquisition | until 32 consecutive quiet cycles, at most 128 (LOCK_WAIT) | hold = 0, trim = 16; lock rises with the 32nd quiet cycle |
 | trim search, 5 bits of 6 cycles each | 30 | hold = 1, and for each bit 1 cycle of pre, 4 cycles of cal and half, then cmp_clk half a cycle after cal falls |
-| settle | 36 | hold = 0 |
+| settle | 12 | hold = 0 |
 | done | | ready = 1, rail = 1 if the code is 0 or 31 |
 
-ready rises 194 reference cycles after rstn (16.23 us in the pll bench). The search rounds to the
-nearest code because half an LSB of down current is added during the window. One LSB is 0.5 % of
-Icp, and codes 0 to 31 span -8 % to +7.5 %. A raised rail means that the pump's imbalance lies
-outside the DAC's range.
+A cycle is quiet when neither up is still high a time tau after ref nor dn a time tau after div.
+tau comes from an RC and an lvt trip in the phase detector (3.10, 4.20 and 2.40 ns at tt, ss_cold
+and ff_hot, pfd bench), so a quiet cycle has a phase error under tau less the reset pulse. lock
+falls on a slipped cycle, and when two div edges delayed by tau pass with no ref edge between them,
+which is one period and tau after the last ref edge when the reference stops. It rises again after
+32 quiet cycles. ready and the trim stay until en falls. The search starts at lock, or at the
+LOCK_WAIT time-out if lock never comes.
+
+STARTUP_TIMES
+
+The search rounds to the nearest code because half an LSB of down current is added during the
+window. One LSB is 0.5 % of Icp, and codes 0 to 31 span -8 % to +7.5 %. A raised rail means that
+the pump's imbalance lies outside the DAC's range.
 
 ## Plots
 

@@ -98,6 +98,24 @@ figures from `signoff sim` at the corner named.
   sized for a mid-supply trip, a nand2_2 driver and a smaller RC give 0.66 to 1.19 ns.
 - **Bench measures failed.** `{vdd}` is not expanded inside `.control`, so every threshold was
   wrong. The bench takes the level from `v(vdd)`.
+- **Lock detector's delay not measured at ss_cold.** The pfd bench first drove the lock
+  detector with the same 5 ns pulses as the reset checks. At ss_cold the delay's RC node reached
+  0.38 V before div fell again, so div_late never rose. The detector's pulses are 20 ns wide now,
+  as a reference half period (41 ns) always is. The first RC (47 kOhm, 80 fF) also gave 4.6 ns at
+  tt, and 31 kOhm gives 3.10, 4.20 and 2.40 ns at tt, ss_cold and ff_hot.
+- **up rose 11 to 18 ps after dn.** With ref and div coincident, up crossed half supply 10.9 to
+  18.2 ps after dn at every corner and supply end (charge bench, extracted core), because both
+  leave the PFD through a buf_2 and cp_core's drivers put 20 um of gate on up and 14 um on dn. The
+  skew acts as a phase offset at the pump's input. The inverter that makes dn_n is 6 um PMOS and
+  5 um NMOS now (4 and 4 before), which loads dn like up. Balanced this way, the bench's pair gave
+  up to +1.94 fC at 1.62 V (its deck with the widths edited in the extraction). That pair was the
+  first after the operating point, though, where the floating inner nodes of the drivers' series
+  stacks sit at leakage levels, and it carried 0.3 to 1.2 fC more than every later pair (the note
+  on the loop offset). Widening the down out leg's pull-ups (xmhdo1, xmhdo2) to 9 um centred that
+  pair but raised the loop's offset predicted by short decks to +22 ps at tt, so they stay 6 um.
+  The bench reads the second of two pairs now. On the re-extracted core it gives -0.48 to
+  +0.45 ps of skew and -0.93 to +0.82 fC of net charge at both supply ends on every process corner
+  (project rows pfd_skew and switching_charge).
 
 ## Comparator
 
@@ -236,6 +254,13 @@ figures from `signoff sim` at the corner named.
   two earlier CI runs (2936 to 3103 s and 3585 s for commit f67b35b), so much of the change is the
   machine's load from run to run, which we have not separated from the redrawn drivers' cost. The
   lock flag, which lets the trim search start at lock, is the planned way to shorten the pll run.
+- **Trim at code 0 while the loop acquired.** The first whole-loop run with en read trim 0 from
+  en rising to the search, where cal_ctrl's reset gives 16. With ref gated by en, no clock edge
+  reaches cal_ctrl while en is low, and Verilator, whose signals start at 0 and not at X, never saw
+  a falling edge on rstn, so the asynchronous reset never ran in the co-simulation. The Icarus
+  reset test did not show it, because Icarus takes X to 0 as an edge. The co-simulation libraries
+  are now built with `--x-initial-edge`, and the outputs hold 16 from time zero (a 10 ns deck of
+  the wrapper alone with every input low).
 - **Start of the ring set by round-off.** The ring's operating point is its metastable point, and
   changing only the linear solver moved a divider edge by 12 ns after 3 us. The pll and vco
   benches now pin one stage low by `.ic` at the start.

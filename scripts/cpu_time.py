@@ -55,8 +55,10 @@ def main(folder):
     for bench, run, value, span in simulated:
         print(f"cpu: bench {bench}, {run}: {value:.0f} s for {span:.2f} us simulated")
     for group, budget in SHARED.items():
-        used = sum(seconds[bench] for bench in group if bench in seconds)
-        print(f"cpu: {', '.join(group)}: {used:.0f} s in all, budget {budget} s")
+        ran = [bench for bench in group if bench in seconds]
+        if ran:
+            used = sum(seconds[bench] for bench in ran)
+            print(f"cpu: {', '.join(group)}: {used:.0f} s in all, budget {budget} s")
     total = sum(seconds.values())
     print(f"cpu: all benches: {total:.0f} s ({total / 60:.0f} CPU-minutes, budget {TOTAL // 60})")
     for log in unread:

@@ -23,6 +23,7 @@ def test_sums_and_longest_by_bench(tmp_path, capsys):
     assert "cpu: bench pll: 1 runs, 900 s in all, longest 900 s" in out
     assert "cpu: all benches: 950 s" in out
     assert "budget 40 s a run" in out
+    assert "margin, charge, drift" not in out
 
 
 def test_simulated_time_beside_the_cpu(tmp_path, capsys):

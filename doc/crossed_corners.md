@@ -108,3 +108,21 @@ cycles after ready. Every figure is inside its row (lock 10 us, offset 50 ps, fr
 - The ff_hot run at 1.62 V reads 17 ps more than its prediction. Both crossings sit on the positive
   side, so the fit from the first release's drivers may not carry over to the new ones. We have
   not refitted it.
+
+## Crossed supply after the lock flag and the balanced skew
+
+The pll bench was run again on the ss, -40 C die at 1.98 V with the lock flag, the power-down
+devices and the re-extracted core whose dn input is loaded like up (the note on the loop offset),
+once at the bench's options and once tight (reltol 1e-4, 100 ps ceiling, `make tight-loop`).
+Both runs had a 24-cycle tail after ready. The ff, 85 C die at 1.62 V was not run again.
+
+| Run | Lock (us) | Ready after en (us) | Static phase offset (ps) | Frequency error after ready (%) | Trim | CPU (s) |
+|---|---|---|---|---|---|---|
+| bench's options | 6.75 | 11.30 | +16.4 ± 3.0 | 0.0069 | 18 | 1330 |
+| tight | 6.75 | 11.30 | +13.3 ± 3.6 | 0.0024 | 18 | 3379 |
+
+The tight run before these changes read +30.79 ± 0.19 ps here, so the offset at this crossing
+has halved. The short decks of the note on the loop offset predicted +19.9 ps for the new core.
+The phase is still settling after ready in both runs (+2.4 ps in the first four cycles, +19.9 ps
+in the last four of the tight run), so the offset's standard error is mostly that trend.
+

@@ -213,6 +213,30 @@ figures from `signoff sim` at the corner named.
   stopped with "timestep too small". The control input is held at V96 through 10 MOhm on the
   real loop filter. The header that signoff writes already sets the seed, and ngspice keeps the
   first seed it reads, so the check writes its own header without that line.
+- **Model's offsets 4 to 24 ps from the balancing ones.** The pair run read the first pulse pair
+  after the operating point, where the floating nodes inside the drivers' series stacks sit at
+  leakage levels (the note on the loop offset). It reads the second pair now, a reference period
+  later. At tt the model's offset at codes 0, 31 and the searched code then lies within 1.4, 0.2
+  and 0.2 ps of the one that balances the ripple run (`signoff sim ... model --corner tt`). The
+  pair run takes 100 to 113 s against 52 s.
+- **Model short at the searched code at tt (open).** With up and dn balanced, the 12 MHz ripple
+  at the searched code fell from 0.95 to 0.24 uV at tt. The model gives 0.146 uV there, so the
+  spur agreement is 4.30 dB (limit 3) and the residual correction 0.34 dB (limit 0.3), while
+  both end codes agree within 0.06 dB and ss_cold and ff_hot agree within 0.19 dB. The model
+  takes the trimmed mismatch from the DC sweep at V96, and 0.1 uV of ripple is about 80 nA of
+  mismatch, 0.16 % of Icp. We tried three things at tt (model bench, extracted core):
+
+  | Attempt | Transistors (uV) | Spur agreement (dB) | Residual correction (dB) |
+  |---|---|---|---|
+  | before, pair run on the first pair (model 0.174 uV) | 0.249 | 3.11 | 0.32 |
+  | pair run on the second pair (model 0.146 uV from here on) | 0.240 | 4.30 | 0.34 |
+  | ripple runs at halved reltol and step | 0.239 | 4.27 | 1.03 |
+  | ripple runs of 1.5 us | 0.240 | 4.31 | 1.66 |
+
+  The transistors' figure holds within 0.001 uV over tolerance and run length, so the miss is
+  the model's and not the run's. The residual charge at that code is 0.3 aC against a standard
+  error of 0.3 aC, and its correction is large only beside so small a ripple. Both rows stand
+  in `signoff/pending`.
 
 ## Whole loop
 
@@ -254,6 +278,16 @@ figures from `signoff sim` at the corner named.
   two earlier CI runs (2936 to 3103 s and 3585 s for commit f67b35b), so much of the change is the
   machine's load from run to run, which we have not separated from the redrawn drivers' cost. The
   lock flag, which lets the trim search start at lock, is the planned way to shorten the pll run.
+- **Sign-off back under its budget, model bench over its share (open).** Three changes shortened
+  the pll run: the lock flag starts the search 1.0 to 1.3 us after the 0.05 % point instead of at
+  10.73 us, SETTLE is 12 cycles instead of 36, and the run ends 44 cycles after its own ready
+  instead of at a fixed 19 us. A 24-cycle tail was tried first and left the offset's standard error
+  at 5.67 ps at ss_cold, so the tail is 40 cycles. In the CI run of commit 7d18b85 the pll run
+  simulated 13.25 to 15.17 us in 1269 to 1516 CPU-s a corner, and the benches took 156
+  CPU-minutes against 210. The model bench took 716 to 743 s a corner against its 400 s share,
+  because its pair run reads a second pair now (126 to 135 s) and its ripple runs take 525 to
+  545 s. The same cal deck took 18 s a run in that CI run and 50 s in the previous release's, so
+  part of the drop is the machine.
 - **Trim at code 0 while the loop acquired.** The first whole-loop run with en read trim 0 from
   en rising to the search, where cal_ctrl's reset gives 16. With ref gated by en, no clock edge
   reaches cal_ctrl while en is low, and Verilator, whose signals start at 0 and not at X, never saw

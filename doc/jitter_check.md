@@ -29,7 +29,7 @@ control input held at V96 on the loop filter.
 |---|---|
 | quiet | none |
 | ring | every MOSFET of the five stages |
-| bias | every device of the bias network (xmi, xrdeg, xmpd, xrbleed, xmpn, xmnd) |
+| bias | every device of the bias network (xmi, xrdeg, xmpd, xrbleed, xmpn, xmnd in the recorded runs; the power-down switches and clamps added since are taken by the same rule, and the check has not been run again with them) |
 | all | both sets |
 
 Every source is ngspice's `trrandom` with a Gaussian value held for 50 ps, so its one-sided

@@ -105,9 +105,28 @@ steps on this core:
 | ff_hot, 1.98 V | +1.1 | +6.2 | +6.0 | +9.6 | 16, same |
 | ss, -40 C, 1.98 V | -3.9 | +12.5 | +12.0 | +19.9 | 18, same |
 
-The whole loop has not been run on this core, so the last step of each row is a prediction of
-its offset: -0.6 to +19.9 ps, against +15.0 to +31.1 ps for the same steps on the earlier core.
-The trim codes are those of the earlier core's whole-loop runs.
+When these steps were run the whole loop had not been run on this core, so the last step of each
+row was a prediction of its offset: -0.6 to +19.9 ps, against +15.0 to +31.1 ps for the same steps
+on the earlier core. The trim codes are those of the earlier core's whole-loop runs.
+
+The whole loop was then run on this core with the lock flag, the pll bench's 40-cycle tail at the
+three corners (CI run of commit 7d18b85) and a 24-cycle tail on the ss, -40 C die at 1.98 V
+(`make -j2 tight-loop` and the bench's options):
+
+| Condition | Predicted (ps) | Whole loop (ps) | Trim |
+|---|---|---|---|
+| tt, 1.8 V | +11.1 | +8.9 ± 1.6 | 17 |
+| ss_cold, 1.62 V | -0.6 | -2.9 ± 3.6 | 19 |
+| ff_hot, 1.98 V | +9.6 | +6.7 ± 2.4 | 16 |
+| ss, -40 C, 1.98 V | +19.9 | +13.3 ± 3.6 (tight), +16.4 ± 3.0 | 18 |
+
+Every whole-loop figure lies 2.3 to 6.6 ps below its prediction. In these runs the phase is still
+settling through the filter's zero after ready, so the mean over the tail carries part of that
+settling (the note on the pll bench's accuracy). The three corners are now within 10 ps of zero,
+and the slow die at 1.98 V is not. The input paths remain the largest part we have not taken out.
+On this core they add +3.6 to +19.3 ps (the table above), most at ss_cold, so equal loads on ref_i
+and div would leave ss_cold near -22 ps while centring tt and ff_hot. We have left them as they
+are.
 
 Widening the down out leg's pull-ups (xmhdo1, xmhdo2) from 6 to 9 um had centred the first
 pair's charge (-0.87 to +0.88 fC), but the same steps then gave +15.5 ps for the locked pair and

@@ -24,25 +24,50 @@ shared 8-core machine.
 
 ## Timeline
 
-The run keeps the product's timing.
+The run keeps the product's timing, and each corner's run ends with its own ready.
 
-| Event | Reference cycles | Time (us) |
+| Event | Reference cycles | Time |
 |---|---|---|
-| rstn rises | | 0.1 |
-| search starts, hold asserted (LOCK_WAIT) | 128 | 10.73 |
-| hold released | 30 | 13.23 |
-| ready asserted (SETTLE) | 36 | 16.23 |
-| idd_ma window | 40 | 16.5 to 19.83 |
-| end of run | | 20 |
+| en rises | | 0.1 us |
+| lock flag, search starts (hold asserted) | 32 quiet cycles, at most 128 | 5.9 to 7.9 us after en in the runs so far |
+| hold released | 30 | |
+| ready asserted (SETTLE) | 12 | |
+| idd_ma window | 20 | from 2 to 22 cycles after ready |
+| reference stopped | 40 after ready | |
+| end of run | 4 after the reference stops | |
 
-spo_ps and its spread are taken over the 45 reference cycles from ready to the end of the run.
+spo_ps and its spread are taken over the 40 reference cycles from ready to the last reference
+edge. The bench stops the reference with a timer that starts at ready, 20 ns into a low half
+period, and ends the run with ngspice's `stop when` on the same timer.
 
-We kept SETTLE at 36 cycles and the 40-cycle window, because the tight run had to start on the
-final timeline before any run with the ring's defined start had been made. The tight run now
-shows that at tt the phase is within 2 ps of its final mean 0.7 us after hold is released. At
-ss_cold, where the trim moves from 16 to 18, the only whole run so far (reltol 3e-3) scatters by
-50 ps rms, which hides any settling after the first microsecond. SETTLE may come down to about 16
-cycles, which would shorten the run by 1.7 us (8 %), once a tight run at ss_cold confirms it.
+SETTLE came down from 36 to 12 cycles. The earlier tight run at tt showed the phase within 2 ps of
+its final mean 0.7 us after hold is released, and the tight run at ss_cold below shows the
+frequency error after ready within the row. The tail came down from 32 to 24 cycles and went back
+up to 40, because at ss_cold a 24-cycle tail left the offset's standard error at 5.67 ps, over the
+5 ps that the project row spo_stderr holds.
+
+## Tight runs with the lock flag
+
+`make tight-loop` runs the pll bench at reltol 1e-4 with a 100 ps ceiling on the ss, -40 C die at
+1.62 V (the ss_cold corner) and at 1.98 V. Both runs below were made with a 24-cycle tail, on the
+final extracted cp_core and the VCO with its power-down devices, and took 2917 and 3379 CPU-s for
+13.8 us.
+
+| Run | Lock (us) | Flag after the 0.05 % point (us) | Ready after en (us) | Error, release to ready (%) | Error after ready (%) | Offset (ps) | Phase step (ps) | Trim |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold, 1.62 V, tight | 6.92 | 0.96 | 11.38 | 0.074 | 0.0024 | -7.1 ± 3.8 | 1.8 | 19 |
+| ss_cold, 1.62 V, CI's options | 6.92 | 0.96 | 11.38 | 0.066 | 0.0088 | -4.9 ± 5.7 | 21.8 | 19 |
+| ss, -40 C, 1.98 V, tight | 6.75 | 1.04 | 11.30 | 0.084 | 0.0024 | +13.3 ± 3.6 | 1.6 | 18 |
+| ss, -40 C, 1.98 V, CI's options | 6.75 | 1.04 | 11.30 | 0.072 | 0.0069 | +16.4 ± 3.0 | 22.4 | 18 |
+
+After the search the loop re-settles through the filter's zero, and the frequency error from
+release to ready still reaches 0.07 to 0.08 %. From ready on it stays at 0.0024 %, a twentieth of
+the 0.05 % row, so 12 cycles of SETTLE are enough. The phase settles more slowly. Read in groups
+of four cycles after ready, the tight run at 1.62 V moves from -10.1 to -1.0 ps and the one at
+1.98 V from +2.4 to +19.9 ps, so the offset over the tail carries part of that settling, and its
+standard error (3.6 and 3.8 ps with a phase step under 2 ps) is mostly that trend. The loose and
+tight runs agree within 2.2 and 3.1 ps on the offset and within 0.01 us on lock, ready and the
+flag.
 
 ## Ring start
 
@@ -161,7 +186,7 @@ cycle to cycle, which confirms that the wander at looser options is the integrat
 frequency error after ready is 0.0007 %, so nearly all of CI's freq_error_pct is the same
 integrator error.
 
-## Tight run at ss_cold
+## Tight run at ss_cold, before the lock flag
 
 The extracted core at ss_cold, run with
 `signoff sim signoff/sitclk.toml pll --corner ss_cold --at reltol_set=1e-4 --at step_ceiling=100p`,

@@ -237,9 +237,9 @@ the test or run that covers it.
      - A residual of 0.01 fC leaves about 0.4 uV of ripple, up to half of it at the trimmed
        code. A 24-cycle tail after ready raises the offset's standard error at ss_cold.
      - minor
-     - The residual correction is printed and held under 0.3 dB. The pll run ends 32
+     - The residual correction is printed and held under 0.3 dB. The pll run keeps 40
        reference cycles after ready.
-     - project row ``ripple_residual``; ``pll`` spo_stderr_ps and spo_cycles
+     - project rows ``ripple_residual`` and ``spo_stderr`` (at most 5 ps); ``pll`` spo_cycles
    * - PR3
      - At ss_cold the loop is within 0.05 % at 6.84 us and the 32nd quiet cycle comes 1.0 to
        1.6 us later, so ready comes at 13.3 to 14.0 us. A flag before the 0.05 % point would
@@ -262,8 +262,9 @@ the test or run that covers it.
        10.73 us.
      - serious
      - The lock flag starts the search. SETTLE is 12 cycles after a tight run at ss_cold. The
-       tail is 24 cycles, and the run stops four periods after the reference does, so each
-       corner's run ends with its own ready.
+       reference stops 40 cycles after ready and the run four periods later, so each corner's
+       run ends with its own ready. A 24-cycle tail left the offset's standard error at 5.67 ps
+       at ss_cold.
      - CPU time printed by ``.ci/run`` against the budget; ``ci_time`` in ``signoff/pending``
        while it is missed; the tight run in the note on the pll bench's accuracy
    * - RV7

@@ -166,7 +166,10 @@ is over its own budget of 400 s a corner. Its pair run now reads a second pair (
 52 s for one pair in a run of the same bench on this machine), and its three ripple runs per code
 take 525 to 545 s in all. Part of the drop from the previous
 release's 279 CPU-minutes is this machine's: the same cal deck took 18 s a run here against 50 s
-in that release's CI run.
+in that release's CI run. A second `.ci/run` on a fresh clone of commit 894967a, which changes
+only documents, plots and a print of the CPU-time script after 7d18b85, gave every figure equal
+(`values.csv` identical for both configurations), in 148 CPU-minutes of benches and 27 minutes of
+sign-off.
 
 ## Stability and start-up
 
@@ -227,6 +230,6 @@ make flow             # cal_ctrl through the stock OpenROAD flow, slow and fast 
 make plots RUN=build/signoff/sitclk   # the datasheet's plots from a sign-off run's folder
 ```
 
-`make lock` prints nothing until its run ends, which takes about 20 CPU-minutes. `make signoff` runs the whole
+`make lock` prints nothing until its run ends, which takes about 25 CPU-minutes. `make signoff` runs the whole
 sign-off of the loop (`signoff run signoff/sitclk.toml`). CI runs `.ci/run`, which builds
 everything, runs `make test`, and then `signoff run` on each configuration in `signoff/`.

@@ -167,7 +167,8 @@ is over its own budget of 400 s a corner. Its pair run now reads a second pair (
 take 525 to 545 s in all. Part of the drop from the previous
 release's 279 CPU-minutes is this machine's: the same cal deck took 18 s a run here against 50 s
 in that release's CI run. A second `.ci/run` on a fresh clone of commit 894967a, which changes
-only documents, plots and a print of the CPU-time script after 7d18b85, gave every figure equal
+only documents, plots, the pending list, one row's description and a print of the CPU-time script
+(with its test) after 7d18b85, gave every figure equal
 (`values.csv` identical for both configurations), in 148 CPU-minutes of benches and 27 minutes of
 sign-off.
 

@@ -283,7 +283,7 @@ def edge_sources(name, delay, vdd, width=41.5e-9):
 
 # PULSE PAIR: SWITCHING CHARGE
 
-LEAD = 100e-12  # phase lead of ref (or div) in the pair runs that place each source's lead pulse
+ADVANCE = 100e-12  # phase advance of ref (or div) in the pair runs that place each source's advance pulse
 # Less than 0.01 fC flows later than 30 ns after the edge, so the pair runs stop there and
 # skip the second falling edges of ref and div.
 PAIR_WINDOW = 30e-9
@@ -295,11 +295,11 @@ PAIR_READ = EDGE + PERIOD
 
 def pulse_pair_run(env, v96, trim, ends=(0, 31)):
     """pfd driving cp_core with two edge pairs a reference period apart, the second one read:
-    coincident at each code, and at the trim code also with ref, then div, leading by LEAD."""
+    coincident at each code, and at the trim code also with ref, then div, early by ADVANCE."""
     vdd = env["vdd"]
     copies = {f"c{code}": (code, EDGE, EDGE) for code in sorted({trim, *ends})}
-    copies["up_lead"] = (trim, EDGE - LEAD, EDGE)
-    copies["dn_lead"] = (trim, EDGE, EDGE - LEAD)
+    copies["up_advance"] = (trim, EDGE - ADVANCE, EDGE)
+    copies["dn_advance"] = (trim, EDGE, EDGE - ADVANCE)
     netlist = []
     for label, (code, ref_at, div_at) in copies.items():
         levels = {"hold": 0, "pre": 0, "cal": 0, "half": 0, **trim_bits(code)}
@@ -354,8 +354,8 @@ write pair.raw {currents}
                        "current": measure.trace(waves, f"i(vctrl_{label})")[window]}
     time = time[window] - PAIR_READ
 
-    leads = {label: lead_pulse(time, runs[label]["current"] - runs[first]["current"], sign, label)
-             for label, sign in (("up_lead", 1), ("dn_lead", -1))}
+    advances = {label: advance_pulse(time, runs[label]["current"] - runs[first]["current"], sign, label)
+             for label, sign in (("up_advance", 1), ("dn_advance", -1))}
 
     delay = figure(figures, "delay_ps", "pair") * 1e-12
     reset = figure(figures, "reset_ps", "pair") * 1e-12
@@ -363,16 +363,16 @@ write pair.raw {currents}
     for label, (code, ref_at, div_at) in copies.items():
         if ref_at == div_at:
             pairs[code] = {"q_pair": runs[label]["q"], "delay": delay, "reset": reset, "time": time,
-                           "current": runs[label]["current"], "leads": leads}
+                           "current": runs[label]["current"], "advances": advances}
     return pairs
 
 
 
-def lead_pulse(time, extra, sign, label):
-    """Charge a second of lead and where the lead pulse ends, from the current a lead adds.
+def advance_pulse(time, extra, sign, label):
+    """Charge a second of advance and where the advance pulse ends, from the current an advance adds.
 
-    The pulse lands where its centroid is, which the leading source's turn-on delays past the
-    PFD's output edge. A leading ref (sign +1) must add charge and a leading div (sign -1) take
+    The pulse lands where its centroid is, which the earlier source's turn-on delays past the
+    PFD's output edge. An early ref (sign +1) must add charge and an early div (sign -1) take
     it away, or the offsets that balance the ripple runs would step the wrong way.
     """
     time = np.asarray(time, dtype=float)
@@ -380,12 +380,12 @@ def lead_pulse(time, extra, sign, label):
     if time.ndim != 1 or time.shape != extra.shape or time.size < 2 or not np.all(np.isfinite(extra)):
         raise BenchError(f"pair deck: the {label} current is not a finite trace beside time")
     charge = float(np.trapezoid(extra, time))
-    least = 0.2 * LEAD * 20e-6
+    least = 0.2 * ADVANCE * 20e-6
     if sign * charge < least:
         raise BenchError(f"pair deck: the {label} run adds {charge * 1e15:+.2f} fC, "
                          f"not {sign * least * 1e15:+.1f} fC or more")
     centroid = float(np.trapezoid(extra * time, time)) / charge
-    return {"gain": abs(charge) / LEAD, "end": centroid + LEAD / 2}
+    return {"gain": abs(charge) / ADVANCE, "end": centroid + ADVANCE / 2}
 
 
 # FILTER AS BUILT
@@ -430,16 +430,16 @@ def pump_for(code, pumps, pairs, mismatch=None):
     time, switching = loop.switching_waveform(pair["time"], pair["current"], overlap, pair["reset"],
                                               pair["delay"])
     q_switch = float(np.trapezoid(switching, time))
-    # Lead gains are measured at the trim code. The DAC sits in the up source alone, so the
+    # Advance gains are measured at the trim code. The DAC sits in the up source alone, so the
     # change of mismatch at this code moves the up gain only.
     shift = overlap - pumps["mismatch"][pumps["trim"]]
-    leads = pair["leads"]
+    advances = pair["advances"]
     return {"icp": pumps["icp"], "mismatch": overlap if mismatch is None else mismatch,
             "reset": pair["reset"], "delay": pair["delay"], "q_switch": q_switch,
             "switching_time": time, "switching_current": switching,
-            "lead_gain_up": leads["up_lead"]["gain"] + shift,
-            "lead_gain_down": leads["dn_lead"]["gain"],
-            "lead_end_up": leads["up_lead"]["end"], "lead_end_down": leads["dn_lead"]["end"]}
+            "advance_gain_up": advances["up_advance"]["gain"] + shift,
+            "advance_gain_down": advances["dn_advance"]["gain"],
+            "advance_end_up": advances["up_advance"]["end"], "advance_end_down": advances["dn_advance"]["end"]}
 
 
 # LOOP MARGIN
@@ -459,29 +459,29 @@ def loop_for(vco, pumps, built):
 
 
 def margin_figures(vco, pumps, pairs, built):
-    """The sampled loop's margin with the DC Icp and with each lead gain at the trim code.
+    """The sampled loop's margin with the DC Icp and with each advance gain at the trim code.
 
     The lower of them is judged, and its loop is returned for the loop-gain table.
     """
     base = loop_for(vco, pumps, built)
-    leads = pairs[pumps["trim"]]["leads"]
-    gains = {"icp": pumps["icp"], "lead_up": leads["up_lead"]["gain"], "lead_down": leads["dn_lead"]["gain"]}
+    advances = pairs[pumps["trim"]]["advances"]
+    gains = {"icp": pumps["icp"], "advance_up": advances["up_advance"]["gain"], "advance_down": advances["dn_advance"]["gain"]}
     found = loop.margins(base, gains)
-    _, _, pm_lead = loop.lower_margin({name: found[name] for name in ("lead_up", "lead_down")})
+    _, _, pm_advance = loop.lower_margin({name: found[name] for name in ("advance_up", "advance_down")})
     name, crossover_hz, pm_deg = loop.lower_margin(found)
     return {
         "loop": {**base, "icp": gains[name]},
         "printed": {
             "pm_deg": pm_deg,
-            "pm_lead_deg": pm_lead,
+            "pm_advance_deg": pm_advance,
             "pm_icp_deg": found["icp"][1],
-            "pm_lead_up_deg": found["lead_up"][1],
-            "pm_lead_down_deg": found["lead_down"][1],
+            "pm_advance_up_deg": found["advance_up"][1],
+            "pm_advance_down_deg": found["advance_down"][1],
             "crossover_khz": crossover_hz / 1e3,
             "crossover_icp_khz": found["icp"][0] / 1e3,
             "icp_ua": pumps["icp"] * 1e6,
-            "lead_gain_up_ua": gains["lead_up"] * 1e6,
-            "lead_gain_down_ua": gains["lead_down"] * 1e6,
+            "advance_gain_up_ua": gains["advance_up"] * 1e6,
+            "advance_gain_down_ua": gains["advance_down"] * 1e6,
             "kvco_mhz_per_v": vco["kvco"] / 1e6,
             "v96_v": vco["v96"],
             "trim": pumps["trim"],

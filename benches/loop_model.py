@@ -90,8 +90,8 @@ def main():
         "mismatch_code31_na": pumps["mismatch"][31] * 1e9,
         "qswitch_fc": calibrated["q_switch"] * 1e15,
         "reset_ps": pairs[trim]["reset"] * 1e12,
-        "lead_end_up_ps": calibrated["lead_end_up"] * 1e12,
-        "lead_end_down_ps": calibrated["lead_end_down"] * 1e12,
+        "advance_end_up_ps": calibrated["advance_end_up"] * 1e12,
+        "advance_end_down_ps": calibrated["advance_end_down"] * 1e12,
         "stage_slew_v_per_ns": vco["slew"] / 1e9,
     }
     for label, code in labels.items():

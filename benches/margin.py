@@ -15,7 +15,7 @@ def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
 
-    # only the trim code's pair: the lead gains are all that the margin needs from it
+    # only the trim code's pair: the advance gains are all that the margin needs from it
     vco, pumps, pairs, built = loop_runs(env, ends=())
     margin = margin_figures(vco, pumps, pairs, built)
 

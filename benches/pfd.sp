@@ -5,8 +5,8 @@ pfd reset pulse, skew, dead zone and reset hold
 vsupply vdd 0 {vdd}
 
 * STIMULUS
-* 150 ps edges, 5 ns pulses. Rising edges (ns): both at 10, ref leads by 5/10/20 ps at 30/50/70,
-* div leads by 5/10/20 ps at 90/110/130, ref alone at 150. ref and div also arrive while rst is high.
+* 150 ps edges, 5 ns pulses. Rising edges (ns): both at 10, ref is early by 5/10/20 ps at 30/50/70,
+* div is early by 5/10/20 ps at 90/110/130, ref alone at 150. ref and div also arrive while rst is high.
 vref ref_src 0 pwl(0 0
 + 1.425n 0 1.575n {vdd} 6.425n {vdd} 6.575n 0
 + 9.925n 0 10.075n {vdd} 14.925n {vdd} 15.075n 0

@@ -11,7 +11,7 @@ from model import loop
 # C1, so the charge is read from both plates and the ripple only from the fourth cycle on.
 CHARGE_SETTLE = 1
 RIPPLE_SETTLE = 3
-# The secant of two runs replaces the pair run's lead gain only when the offsets lie apart
+# The secant of two runs replaces the pair run's advance gain only when the offsets lie apart
 # and the two gains agree within a factor of two.
 SECANT_SPAN = 0.05e-12
 FALL = EDGE + 41.5e-9  # where every falling edge of ref and div starts
@@ -136,18 +136,18 @@ def locked_ripple(phasors, charge, landing, built):
 # BALANCED RIPPLE
 
 def landing(offset, pump):
-    # the residual lands where the leading source's pulse ends, behind the later edge
+    # the residual lands where the earlier source's pulse ends, behind the later edge
     direction = "up" if offset >= 0 else "down"
-    return max(offset, 0.0) + pump[f"lead_end_{direction}"]
+    return max(offset, 0.0) + pump[f"advance_end_{direction}"]
 
 
 def next_offset(runs, pump):
-    """The offset that nulls the net charge, from the last run and its lead gain.
+    """The offset that nulls the net charge, from the last run and its advance gain.
 
-    After two runs the secant of their charges is the lead gain as the ripple run itself sees it.
+    After two runs the secant of their charges is the advance gain as the ripple run itself sees it.
     """
     last = runs[-1]
-    gain_up, gain_down = loop.require_positive(pump, ["lead_gain_up", "lead_gain_down"])
+    gain_up, gain_down = loop.require_positive(pump, ["advance_gain_up", "advance_gain_down"])
     if len(runs) > 1:
         before = runs[-2]
         span = last["offset"] - before["offset"]
@@ -181,7 +181,7 @@ def balanced_ripple(env, v96, pumps, built):
     offsets = {code: loop.balancing_offset(pump) for code, pump in pumps.items()}
     judge_runs(ripple_run(env, v96, offsets, "ripple_drift", **short), offsets, pumps, built, history)
 
-    # SECOND RUN FROM THE LEAD GAIN
+    # SECOND RUN FROM THE ADVANCE GAIN
     offsets = {code: next_offset(history[code], pumps[code]) for code in pumps}
     judge_runs(ripple_run(env, v96, offsets, "ripple_balance", **short), offsets, pumps, built, history)
 

@@ -198,7 +198,7 @@ the test or run that covers it.
        ripple out with the filter's impedance, a correction larger than the answer at ss_cold,
        code 31.
      - major
-     - A short run at the model's offset gives the balancing offset from the measured lead
+     - A short run at the model's offset gives the balancing offset from the measured advance
        gain, a second short run refines it, and a third run at the null of the two reads the
        ripple. The net charge is read from both filter plates, and what correction remains is
        printed.
@@ -207,14 +207,14 @@ the test or run that covers it.
        ``spur_trimmed_agreement`` (the searched code's transistor spur within 3 dB of the
        model's); ``make ripple-accuracy`` at tt
    * - RV5
-     - The margin used the DC Icp, not the measured lead gains. Eight seeds under-sampled the
+     - The margin used the DC Icp, not the measured advance gains. Eight seeds under-sampled the
        comparator's offset row. The trimmed mismatch's drift over temperature was not
        reported. Size comments disagreed with the drawn fingers. The filter's bottom-plate
        parasitic sat on the wrong node, the top had no wire on vcap, dum or vctrl to the VCO,
        and up and dn were loaded twice.
      - minor
      - Each is mended where it stands.
-     - ``model`` and ``margin`` print pm_lead_deg and pm_icp_deg and judge the lower;
+     - ``model`` and ``margin`` print pm_advance_deg and pm_icp_deg and judge the lower;
        ``cmp_offset`` over 16 seeds; ``drift`` bench, reported row ``mismatch_drift``; the
        layout script reads its sizes from the netlist
    * - PR2

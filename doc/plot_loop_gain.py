@@ -30,7 +30,7 @@ def draw(argv=None):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     magnitude.set_title("Open-loop gain of the sampled loop, model from measured Kvco and the pump gain\n"
-                        "(DC Icp or a lead gain at the searched code) that gives the lower margin", fontsize=10)
+                        "(DC Icp or a advance gain at the searched code) that gives the lower margin", fontsize=10)
     magnitude.legend(fontsize=8)
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")

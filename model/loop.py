@@ -138,21 +138,21 @@ def lower_margin(found):
 
 # PUMP CURRENT IN ONE REFERENCE CYCLE
 
-def lead_gains(pump):
-    # The charge a lead adds per second: measured where given, else the leading source's current
+def advance_gains(pump):
+    # The charge an advance adds per second: measured where given, else the earlier source's current
     icp, mismatch = require(pump, ["icp", "mismatch"])
-    up = pump.get("lead_gain_up", icp + mismatch / 2)
-    down = pump.get("lead_gain_down", icp - mismatch / 2)
-    return require_positive({"lead_gain_up": up, "lead_gain_down": down}, ["lead_gain_up", "lead_gain_down"])
+    up = pump.get("advance_gain_up", icp + mismatch / 2)
+    down = pump.get("advance_gain_down", icp - mismatch / 2)
+    return require_positive({"advance_gain_up": up, "advance_gain_down": down}, ["advance_gain_up", "advance_gain_down"])
 
 
 def balancing_offset(pump):
-    # Locked, the net charge of a cycle is zero: q_switch + I_mm t_reset + G_lead t_phase = 0.
-    # A positive offset means ref leads div, so the up source alone leads.
+    # Locked, the net charge of a cycle is zero: q_switch + I_mm t_reset + G_advance t_phase = 0.
+    # A positive offset means ref is ahead of div, so the up source alone runs ahead.
     icp, mismatch, reset, q_switch = require(pump, ["icp", "mismatch", "reset", "q_switch"])
     if icp <= 0 or reset <= 0:
         raise ModelInputError("loop model: icp and reset must be positive")
-    up, down = lead_gains(pump)
+    up, down = advance_gains(pump)
     q_locked = q_switch + mismatch * reset
     if q_locked <= 0:
         return -q_locked / up
@@ -162,8 +162,8 @@ def balancing_offset(pump):
 def rebalanced_offset(offset, charge, gain_up, gain_down):
     """The offset that nulls a run's net charge a cycle, from the charge it left at its own offset.
 
-    The charge rises with the offset by the up source's lead gain where ref leads (offset > 0)
-    and by the down source's where div leads, so it is carried back to zero offset first.
+    The charge rises with the offset by the up source's advance gain where ref is ahead (offset > 0)
+    and by the down source's where div is ahead, so it is carried back to zero offset first.
     """
     offset, charge = require({"offset": offset, "charge": charge}, ["offset", "charge"])
     up, down = require_positive({"gain_up": gain_up, "gain_down": gain_down}, ["gain_up", "gain_down"])
@@ -202,20 +202,20 @@ def pump_harmonics(pump, harmonics, f_ref):
                                   "switching current waveform")
     offset = pump["phase_offset"] if "phase_offset" in pump else balancing_offset(pump)
     (offset,) = require({"phase_offset": offset}, ["phase_offset"])
-    up, down = lead_gains(pump)
+    up, down = advance_gains(pump)
     # The reset follows the later edge, so the overlap and the switching waveform move with it.
-    # The lead pulse ends where the leading source's turn-on ends, by default at the overlap.
+    # The advance pulse ends where the earlier source's turn-on ends, by default at the overlap.
     later = max(offset, 0.0)
-    lead = abs(offset)
+    advance = abs(offset)
     if offset >= 0:
-        lead_current, lead_end = up, pump.get("lead_end_up", delay)
+        advance_current, advance_end = up, pump.get("advance_end_up", delay)
     else:
-        lead_current, lead_end = -down, pump.get("lead_end_down", delay)
-    (lead_end,) = require({"lead_end": lead_end}, ["lead_end"])
+        advance_current, advance_end = -down, pump.get("advance_end_down", delay)
+    (advance_end,) = require({"advance_end": advance_end}, ["advance_end"])
 
     result = []
     for k in harmonics:
-        total = rectangle_harmonic(later + lead_end - lead, lead, lead_current, k, f_ref)
+        total = rectangle_harmonic(later + advance_end - advance, advance, advance_current, k, f_ref)
         total += rectangle_harmonic(later + delay, reset, mismatch, k, f_ref)
         total += waveform_harmonic(time + later, current, k, f_ref)
         result.append(total)

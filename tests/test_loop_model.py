@@ -98,29 +98,29 @@ def test_rectangle_and_sampled_waveform_agree():
 def test_balancing_offset_sign_follows_the_mismatch():
     weak_up = quiet_pump(mismatch=-4e-6)
     strong_up = quiet_pump(mismatch=+4e-6)
-    lead = loop.balancing_offset(weak_up)
+    advance = loop.balancing_offset(weak_up)
     lag = loop.balancing_offset(strong_up)
-    assert lead > 0 and lag < 0
-    assert lead == pytest.approx(4e-6 * 1e-9 / (50e-6 - 2e-6))
+    assert advance > 0 and lag < 0
+    assert advance == pytest.approx(4e-6 * 1e-9 / (50e-6 - 2e-6))
     assert lag == pytest.approx(-4e-6 * 1e-9 / (50e-6 - 2e-6))
 
 
 @pytest.mark.parametrize("mismatch", [-4e-6, 4e-6])
-def test_lead_overlap_and_switching_placed_on_the_right_edges(mismatch):
+def test_advance_overlap_and_switching_placed_on_the_right_edges(mismatch):
     time = np.linspace(-2e-9, 4e-9, 60001)
-    pump = quiet_pump(mismatch=mismatch, lead_end_up=0.8e-9, lead_end_down=0.7e-9)
+    pump = quiet_pump(mismatch=mismatch, advance_end_up=0.8e-9, advance_end_down=0.7e-9)
     offset = loop.balancing_offset(pump)
     later = max(offset, 0.0)
     if mismatch < 0:
-        lead = np.where((time >= later + 0.8e-9 - offset) & (time < later + 0.8e-9), 50e-6 + mismatch / 2, 0.0)
+        advance = np.where((time >= later + 0.8e-9 - offset) & (time < later + 0.8e-9), 50e-6 + mismatch / 2, 0.0)
     else:
-        lead = np.where((time >= 0.7e-9 + offset) & (time < 0.7e-9), -(50e-6 - mismatch / 2), 0.0)
+        advance = np.where((time >= 0.7e-9 + offset) & (time < 0.7e-9), -(50e-6 - mismatch / 2), 0.0)
     overlap = np.where((time >= later + 0.5e-9) & (time < later + 1.5e-9), mismatch, 0.0)
-    waveform = lead + overlap
+    waveform = advance + overlap
     assert abs(np.trapezoid(waveform, time)) < 1e-3 * 4e-15
     for k in (1, 4):
         direct = 2 * F_REF * np.trapezoid(waveform * np.exp(-2j * math.pi * k * F_REF * time), time)
-        # lead and overlap nearly cancel, so the grid's edge error sets an absolute tolerance
+        # advance and overlap nearly cancel, so the grid's edge error sets an absolute tolerance
         assert loop.pump_harmonics(pump, (k,), F_REF)[0] == pytest.approx(direct, abs=2e-10)
 
 
@@ -288,20 +288,20 @@ def test_ripple_phasors_refuse_a_short_run():
 BUILT = {"r": R, "c1": C1, "c2": C2}
 
 
-def test_rebalancing_with_ref_leading():
-    # too little up charge at +50 ps: ref must lead by 0.11 fC / 55 uA = 2 ps more
+def test_rebalancing_with_ref_advanceing():
+    # too little up charge at +50 ps: ref must be early by 0.11 fC / 55 uA = 2 ps more
     offset = loop.rebalanced_offset(50e-12, -0.11e-15, 55e-6, 40e-6)
     assert offset == pytest.approx(52e-12)
 
 
-def test_rebalancing_with_div_leading():
-    # too much up charge at -30 ps: div must lead by 0.1 fC / 50 uA = 2 ps more
+def test_rebalancing_with_div_advanceing():
+    # too much up charge at -30 ps: div must be early by 0.1 fC / 50 uA = 2 ps more
     offset = loop.rebalanced_offset(-30e-12, 0.1e-15, 70e-6, 50e-6)
     assert offset == pytest.approx(-32e-12)
 
 
 def test_rebalancing_across_zero_uses_each_side_gain():
-    # +1 ps at 55 uA leaves 0.055 fC of the 0.11 fC, which div must lead by 1.1 ps at 50 uA to undo
+    # +1 ps at 55 uA leaves 0.055 fC of the 0.11 fC, which div must be early by 1.1 ps at 50 uA to undo
     assert loop.rebalanced_offset(1e-12, 0.11e-15, 55e-6, 50e-6) == pytest.approx(-1.1e-12)
     assert loop.rebalanced_offset(-1e-12, -0.1e-15, 55e-6, 50e-6) == pytest.approx(1e-12)
 
@@ -312,7 +312,7 @@ def charge_line(offset, at_zero=-3e-15, gain_up=56e-6, gain_down=51e-6):
 
 @pytest.mark.parametrize("at_zero", [-3e-15, 2e-15])
 def test_next_offset_lands_on_the_null_from_either_side(at_zero):
-    pump = {"lead_gain_up": 56e-6, "lead_gain_down": 51e-6}
+    pump = {"advance_gain_up": 56e-6, "advance_gain_down": 51e-6}
     start = 20e-12 if at_zero > 0 else -20e-12
     runs = [{"offset": start, "charge": charge_line(start, at_zero)}]
     offset = ripple_runs.next_offset(runs, pump)
@@ -320,8 +320,8 @@ def test_next_offset_lands_on_the_null_from_either_side(at_zero):
 
 
 def test_next_offset_takes_the_secant_of_two_runs():
-    # the runs see 60 uA a second of lead where the pair run measured 50 uA
-    pump = {"lead_gain_up": 50e-6, "lead_gain_down": 50e-6}
+    # the runs see 60 uA a second of advance where the pair run measured 50 uA
+    pump = {"advance_gain_up": 50e-6, "advance_gain_down": 50e-6}
     last = {"offset": 50e-12, "charge": 0.01e-15}
     first = {"offset": 40e-12, "charge": 0.01e-15 - 60e-6 * 10e-12}
     assert ripple_runs.next_offset([first, last], pump) == pytest.approx(50e-12 - 0.01e-15 / 60e-6)
@@ -330,17 +330,17 @@ def test_next_offset_takes_the_secant_of_two_runs():
     assert ripple_runs.next_offset([first, last], pump) == pytest.approx(50e-12 - 0.01e-15 / 50e-6)
 
 
-def test_lead_pulse_gain_end_and_sign():
+def test_advance_pulse_gain_end_and_sign():
     time = np.linspace(0, 5e-9, 50001)
     pulse = np.where((time >= 0.9e-9) & (time < 1.0e-9), 55e-6, 0.0)
-    lead = block_runs.lead_pulse(time, pulse, 1, "up_lead")
-    assert lead["gain"] == pytest.approx(55e-6, rel=1e-3)
-    assert lead["end"] == pytest.approx(1.0e-9, abs=1e-12)
-    assert block_runs.lead_pulse(time, -pulse, -1, "dn_lead")["gain"] == pytest.approx(55e-6, rel=1e-3)
-    with pytest.raises(block_runs.BenchError, match="dn_lead"):
-        block_runs.lead_pulse(time, pulse, -1, "dn_lead")
-    with pytest.raises(block_runs.BenchError, match="up_lead"):
-        block_runs.lead_pulse(time, -pulse, 1, "up_lead")
+    advance = block_runs.advance_pulse(time, pulse, 1, "up_advance")
+    assert advance["gain"] == pytest.approx(55e-6, rel=1e-3)
+    assert advance["end"] == pytest.approx(1.0e-9, abs=1e-12)
+    assert block_runs.advance_pulse(time, -pulse, -1, "dn_advance")["gain"] == pytest.approx(55e-6, rel=1e-3)
+    with pytest.raises(block_runs.BenchError, match="dn_advance"):
+        block_runs.advance_pulse(time, pulse, -1, "dn_advance")
+    with pytest.raises(block_runs.BenchError, match="up_advance"):
+        block_runs.advance_pulse(time, -pulse, 1, "up_advance")
 
 
 def test_correction_db_in_both_orders():
@@ -370,44 +370,44 @@ def test_garbled_balancing_inputs_fail():
         loop.rebalanced_offset(10e-12, 0.1e-15, "lots", 50e-6)
     with pytest.raises(loop.ModelInputError, match="charge"):
         loop.rebalanced_offset(10e-12, float("nan"), 55e-6, 50e-6)
-    with pytest.raises(loop.ModelInputError, match="missing input lead_gain_down"):
-        ripple_runs.next_offset([{"offset": 0.0, "charge": 0.0}], {"lead_gain_up": 5e-5})
+    with pytest.raises(loop.ModelInputError, match="missing input advance_gain_down"):
+        ripple_runs.next_offset([{"offset": 0.0, "charge": 0.0}], {"advance_gain_up": 5e-5})
     with pytest.raises(loop.ModelInputError, match="raw"):
         loop.correction_db(0.0, 1e-6)
     with pytest.raises(loop.ModelInputError, match="not a number"):
         loop.correction_db("some", 1e-6)
 
 
-# MARGIN FROM ICP AND FROM THE LEAD GAINS
+# MARGIN FROM ICP AND FROM THE ADVANCE GAINS
 
 def test_lower_margin_in_both_orders():
-    one = {"icp": (1.07e6, 57.2), "lead_up": (1.20e6, 56.2)}
-    other = {"lead_up": (1.20e6, 56.2), "icp": (1.07e6, 57.2)}
-    assert loop.lower_margin(one) == ("lead_up", 1.20e6, 56.2)
-    assert loop.lower_margin(other) == ("lead_up", 1.20e6, 56.2)
+    one = {"icp": (1.07e6, 57.2), "advance_up": (1.20e6, 56.2)}
+    other = {"advance_up": (1.20e6, 56.2), "icp": (1.07e6, 57.2)}
+    assert loop.lower_margin(one) == ("advance_up", 1.20e6, 56.2)
+    assert loop.lower_margin(other) == ("advance_up", 1.20e6, 56.2)
 
 
 def margin_inputs(icp, gain_up, gain_down):
     vco = {"kvco": 200e6, "v96": 0.82}
     pumps = {"icp": icp, "trim": 17}
-    pairs = {17: {"leads": {"up_lead": {"gain": gain_up}, "dn_lead": {"gain": gain_down}}}}
+    pairs = {17: {"advances": {"up_advance": {"gain": gain_up}, "dn_advance": {"gain": gain_down}}}}
     return vco, pumps, pairs, BUILT
 
 
-def test_margin_judges_the_lead_gain_when_it_is_larger():
+def test_margin_judges_the_advance_gain_when_it_is_larger():
     margin = block_runs.margin_figures(*margin_inputs(50e-6, 57e-6, 52e-6))
     figures = margin["printed"]
-    assert figures["pm_lead_deg"] < figures["pm_icp_deg"]
-    assert figures["pm_deg"] == figures["pm_lead_deg"] == figures["pm_lead_up_deg"]
+    assert figures["pm_advance_deg"] < figures["pm_icp_deg"]
+    assert figures["pm_deg"] == figures["pm_advance_deg"] == figures["pm_advance_up_deg"]
     assert margin["loop"]["icp"] == 57e-6
 
 
 def test_margin_judges_icp_when_it_is_larger():
     margin = block_runs.margin_figures(*margin_inputs(50e-6, 44e-6, 46e-6))
     figures = margin["printed"]
-    assert figures["pm_icp_deg"] < figures["pm_lead_deg"]
+    assert figures["pm_icp_deg"] < figures["pm_advance_deg"]
     assert figures["pm_deg"] == figures["pm_icp_deg"]
-    assert figures["pm_lead_deg"] == figures["pm_lead_down_deg"]
+    assert figures["pm_advance_deg"] == figures["pm_advance_down_deg"]
     assert margin["loop"]["icp"] == 50e-6
 
 
@@ -420,20 +420,20 @@ def test_margin_with_twice_the_gain_falls_by_degrees():
 def test_garbled_margins_fail():
     with pytest.raises(loop.ModelInputError, match="no margin"):
         loop.lower_margin({})
-    with pytest.raises(loop.ModelInputError, match="lead_up"):
-        loop.lower_margin({"icp": (1e6, 57.0), "lead_up": (1e6, float("nan"))})
-    with pytest.raises(loop.ModelInputError, match="lead_down"):
+    with pytest.raises(loop.ModelInputError, match="advance_up"):
+        loop.lower_margin({"icp": (1e6, 57.0), "advance_up": (1e6, float("nan"))})
+    with pytest.raises(loop.ModelInputError, match="advance_down"):
         block_runs.margin_figures(*margin_inputs(50e-6, 57e-6, "none"))
 
 
-def test_end_code_moves_the_up_lead_gain_alone():
+def test_end_code_moves_the_up_advance_gain_alone():
     time = np.linspace(0, 3e-9, 301)
     pair = {"time": time, "current": np.zeros_like(time), "reset": 1e-9, "delay": 0.5e-9,
-            "leads": {"up_lead": {"gain": 55e-6, "end": 0.9e-9}, "dn_lead": {"gain": 52e-6, "end": 0.8e-9}}}
+            "advances": {"up_advance": {"gain": 55e-6, "end": 0.9e-9}, "dn_advance": {"gain": 52e-6, "end": 0.8e-9}}}
     pumps = {"icp": 50e-6, "trim": 17, "mismatch": {17: 0.1e-6, 0: -4.1e-6, 31: 3.6e-6}}
     pairs = {17: pair, 0: pair, 31: pair}
     low = block_runs.pump_for(0, pumps, pairs)
     high = block_runs.pump_for(31, pumps, pairs)
-    assert low["lead_gain_up"] == pytest.approx(50.8e-6)
-    assert high["lead_gain_up"] == pytest.approx(58.5e-6)
-    assert low["lead_gain_down"] == high["lead_gain_down"] == pytest.approx(52e-6)
+    assert low["advance_gain_up"] == pytest.approx(50.8e-6)
+    assert high["advance_gain_up"] == pytest.approx(58.5e-6)
+    assert low["advance_gain_down"] == high["advance_gain_down"] == pytest.approx(52e-6)

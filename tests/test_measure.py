@@ -295,7 +295,7 @@ def test_pll_figures_spread():
     assert found["freq_spread_pct"] == pytest.approx(30e-12 * 12e6 * 100, rel=0.02)
 
 
-def test_pll_figures_lead_is_absolute():
+def test_pll_figures_advance_is_absolute():
     found = pll_post.figures(loop_waves(offset=-40e-12), VDD, 0.1e-6)
     assert found["spo_ps"] == pytest.approx(40, abs=0.2)
     assert found["spo_signed_ps"] == pytest.approx(-40, abs=0.2)

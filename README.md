@@ -64,7 +64,7 @@ come from RTL simulation and the flow rows from cal_ctrl's routed layout.
 | mismatch_stretch | at most 1 % (stretch) | 0.564 % | ss_cold, vcal 0.85, seed 4 | all 72 runs under | met, stretch |
 | spur_dbc: reference spur after calibration | at most -50 dBc | -88.5 dBc | ss_cold | -117.9 to -88.5 | met, model (extracted cp_core) |
 | spur_stretch | at most -60 dBc (stretch) | -88.5 dBc | ss_cold | | met, model |
-| pm_deg: phase margin of the sampled loop, lower of DC Icp and lead gains | at least 50 deg | 55.4 deg | ss_cold | 55.4 to 56.2 | met, model |
+| pm_deg: phase margin of the sampled loop, lower of DC Icp and advance gains | at least 50 deg | 55.4 deg | ss_cold | 55.4 to 56.2 | met, model |
 | jitter_ps: period jitter, rms, an estimate from .noise | at most 20 ps | 12.4 ps | tt | 11.1 to 12.4 | met, model (estimate, schematic VCO) |
 | ripple_agreement: 12 MHz ripple, model against balanced transistor runs, code 0 | within 3 dB | 0.15 dB | ss_cold | 0.057 to 0.15 | met, model and extracted cp_core |
 | logic_failures: cal_ctrl's testbench and reset test | 0 | 0 | | | met, RTL |
@@ -126,20 +126,20 @@ run again.
 
 The model bench at each corner, from the same run. It measures every parameter itself: Icp, the
 mismatch against vctrl at the code that its own trim search gives (a DC search with the
-comparator's offset neglected), the switching charge and lead gains of the second of two
+comparator's offset neglected), the switching charge and advance gains of the second of two
 pfd-driven pulse pairs, Kvco and V96, and the filter as built. The margin is taken from the DC Icp
-and from the measured lead gains, and the lower is judged. The jitter is an estimate from .noise.
+and from the measured advance gains, and the lower is judged. The jitter is an estimate from .noise.
 Its ring part comes from the impulse sensitivity function (charge impulses injected over the cycle
 in a transient of the VCO) with each ring device's noise from .noise at 64 points of the cycle,
 and its control part from the noise of both bias nodes, ni and nb, with their cross-spectrum, each
 weighted by its own frequency sensitivity (the note on the jitter check). The ripple runs hold
 pfd, the extracted cp_core and loop_filter at codes 0 and 31 and at the searched code. Each code
 is run at its own balancing phase offset: a short run at the model's offset reads the net charge
-from both filter plates, the measured lead gain turns it into an offset step, a second short run
+from both filter plates, the measured advance gain turns it into an offset step, a second short run
 refines it, and a third run at the null of the two reads the ripple at reltol 1e-6 (the note on
 the ripple run's accuracy). What net charge remains is taken out with the filter's impedance.
 
-| Corner | Icp (uA) | Lead gain up, down (uA) | Kvco (MHz/V) | Trim | PM from Icp, from lead gains (deg) | Crossover (kHz) | Spur, model and transistors (dBc) | Ripple at the trim, model and transistors (uV) | Jitter, ring, control (ps) | Code 0, model and transistors (uV) | Code 31, model and transistors (uV) | Residual correction (dB) | CPU (s) |
+| Corner | Icp (uA) | Advance gain up, down (uA) | Kvco (MHz/V) | Trim | PM from Icp, from advance gains (deg) | Crossover (kHz) | Spur, model and transistors (dBc) | Ripple at the trim, model and transistors (uV) | Jitter, ring, control (ps) | Code 0, model and transistors (uV) | Code 31, model and transistors (uV) | Residual correction (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 50.08 | 54.12, 57.14 | 208.7 | 17 | 57.22, 56.17 | 1069 to 1210 | -117.9, -113.6 | 0.146, 0.240 | 12.42, 7.45, 9.94 | 4.98, 5.01 | 4.33, 4.37 | 0.34 | 743 |
 | ss_cold | 50.16 | 56.16, 54.65 | 201.7 | 18 | 56.78, 55.43 | 1099 to 1220 | -88.5, -88.7 | 4.45, 4.36 | 11.67, 6.83, 9.46 | 12.27, 12.05 | 1.39, 1.29 | 0.034 | 716 |
@@ -177,7 +177,7 @@ sign-off.
 | Item | Where it is shown |
 |---|---|
 | replica buffer, a feedback amplifier | row buffer_pm: loop gain of the follower with its load, from an ac probe between dum and fb (`buffer` bench) |
-| the loop, a feedback system | locked rows lock_typical and lock_us (the whole loop in transistors locks from a discharged filter at every corner); row pm_deg, the sampled loop's phase margin from the loop model with Icp, the lead gains, Kvco and the filter measured at each corner (`model` bench), and the same figure in the short `margin` bench (project row margin_pm) |
+| the loop, a feedback system | locked rows lock_typical and lock_us (the whole loop in transistors locks from a discharged filter at every corner); row pm_deg, the sampled loop's phase margin from the loop model with Icp, the advance gains, Kvco and the filter measured at each corner (`model` bench), and the same figure in the short `margin` bench (project row margin_pm) |
 | pump bias start-up | project row startup_icp: both sources within 10 % of 50 uA 2 us after the supply ramps from 0 in 1 us (`startup_cp` bench) |
 | ring start-up | project row startup_ring: the ring runs at control 0 V 2 us after the same ramp (`startup_vco` bench) |
 | power-down and restart | project rows idd_off_typical and idd_off: supply current with en low and the reference running (`powerdown` bench); every lock row starts from en rising onto the discharged filter (`pll` bench) |

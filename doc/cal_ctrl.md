@@ -118,7 +118,7 @@ edge after the reference returns, and lock rises on the 32nd quiet falling edge 
 The toggle must reach the lost and ref_seen flops before the div_late edge that follows its
 reference edge, within tau less the clock skew. The flow times this path against a div_late
 edge 1.9 ns after ref (the shortest tau less the phase wander). Out of lock a div_late edge can
-sample the toggle as it changes, but only when div leads ref by about tau, where the cycle slips
+sample the toggle as it changes, but only when div is ahead of ref by about tau, where the cycle slips
 anyway.
 
 ## Testbench

@@ -117,7 +117,7 @@ carry:
 | ibias | 40 | 63 |
 
 The up_mirror, vbp and dum figures are dominated by the array's tracks and the capacitors' metal4
-plate leads. down_mirror, the down cascode's source, carries 54 fF, and the out and dum legs' gates
+plate connections. down_mirror, the down cascode's source, carries 54 fF, and the out and dum legs' gates
 18 to 19 fF each. The vcap wiring adds 9 % to Ccal, so the calibration step is about 9 % smaller
 than planned.
 

@@ -92,7 +92,7 @@ project rows of the model at the searched code at tt (Further figures).
 | pump mismatch after calibration (stretch) | ≤ 1 | 0.564 | % | ss_cold, vcal 0.85 V, seed 4 | extracted cp_core | met in all 72 runs |
 | reference spur at 12 MHz offset | ≤ -50 | -88.5 | dBc | ss_cold | model, parameters from extracted cp_core | met |
 | reference spur (stretch) | ≤ -60 | -88.5 | dBc | ss_cold | model, parameters from extracted cp_core | met |
-| phase margin of the sampled loop, the lower of DC Icp and measured lead gains | ≥ 50 | 55.4 | deg | ss_cold | model, measured Icp, lead gains, Kvco and filter | met |
+| phase margin of the sampled loop, the lower of DC Icp and measured advance gains | ≥ 50 | 55.4 | deg | ss_cold | model, measured Icp, advance gains, Kvco and filter | met |
 | period jitter, rms, an estimate from .noise | ≤ 20 | 12.4 | ps | tt | model, .noise and ISF of the VCO schematic | met |
 | control ripple at 12 MHz, model against balanced transistor runs, trim at code 0 | ≤ 3 | 0.15 | dB | ss_cold | model and extracted cp_core | met |
 | failed checks of the cal_ctrl bench and reset test | 0 | 0 | | | RTL (Verilator, Icarus) | met |
@@ -140,7 +140,7 @@ currents come from the run of the drawn core's own configuration.
 | change of the 12 MHz ripple when the remaining net charge is taken out | ≤ 0.3 | 0.34 (missed, pending) | dB | tt, searched code | extracted cp_core |
 | spur at the searched code, model against transistors | ≤ 3 | 4.30 (missed, pending) | dB | tt | model and extracted cp_core |
 | control ripple at 12 MHz at the calibrated code, model | | 0.15 to 4.45 | uV | every corner | model, parameters from extracted cp_core |
-| loop crossover, from the lead gains | | 907 to 1220 | kHz | every corner | model |
+| loop crossover, from the advance gains | | 907 to 1220 | kHz | every corner | model |
 
 The two missed rows judge the model at the searched code at tt, where balancing up and dn left
 only 0.24 uV of ripple and the model gives 0.146 uV (about 80 nA of mismatch). At ss_cold and
@@ -224,9 +224,9 @@ commit 7d18b85. V96 lies between 0.783 and 0.968 V at the three corners, and bet
 
 ![Open-loop gain of the sampled loop](loop_gain.png)
 
-Loop model, with Icp, the lead gains, Kvco and the filter measured by the model bench at each
+Loop model, with Icp, the advance gains, Kvco and the filter measured by the model bench at each
 corner (cp_core extracted, the VCO and the filter as schematics), CI run of commit 7d18b85. The
-loop crosses over at 0.91 to 1.22 MHz with the lead gains (0.91 to 1.10 MHz with the DC Icp),
+loop crosses over at 0.91 to 1.22 MHz with the advance gains (0.91 to 1.10 MHz with the DC Icp),
 about a twelfth of the reference, with a phase margin of 55.4 to 56.2 degrees. The
 filter's pole lies 16 times above its zero, so the continuous loop's margin would peak at 61.9
 degrees. Sampling by the pump costs the rest.
@@ -238,7 +238,7 @@ degrees. Sampling by the pump costs the rest.
 Model against transistor runs of pfd, the extracted cp_core and loop_filter, with the trim tied
 at code 0, at code 31 and at the searched code, CI run of commit 7d18b85. The filter is preset
 to V96, and ref and div come from sources at each code's own balancing phase offset, which two
-short runs find from the net charge and the measured lead gain (the note on the ripple run's
+short runs find from the net charge and the measured advance gain (the note on the ripple run's
 accuracy). The model agrees with the transistors within 0.15 dB at code 0 and within 0.13 dB on
 the phasor difference of the two end codes. At the searched code it agrees within 0.19 dB at
 ss_cold and ff_hot, where the model predicts 4.45 and 0.71 uV of ripple at 12 MHz. At tt the

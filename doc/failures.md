@@ -162,11 +162,11 @@ figures from `signoff sim` at the corner named.
 ## Loop model
 
 - **Model ripple 3.5 to 6.6 dB off the transistors.** The first model placed the pump's switching
-  charge from one pulse-pair run at mid-code and let the leading source's pulse carry Icp from
+  charge from one pulse-pair run at mid-code and let the earlier source's pulse carry Icp from
   the PFD's output edge. Its balancing phase offset was then off by about 0.5 fC a cycle, and the
   ripple at the end codes missed the ripple run by 3.5 to 6.6 dB. The model bench now measures
   the switching charge at the calibrated code and at codes 0 and 31, and two more pair runs with
-  ref and then div leading by 100 ps give each lead pulse's charge per ps and its position. The
+  ref and then div early by 100 ps give each advance pulse's charge per ps and its position. The
   model then agrees within 0.5 dB at every corner.
 - **Ripple run not at the loop's own offset.** The ripple run places div at the model's offset,
   so each cycle leaves 0.08 to 0.42 fC of net charge, whose own ripple (about 38 uV per fC at
@@ -176,11 +176,11 @@ figures from `signoff sim` at the corner named.
   ripple and the charge beside the result (the note on the ripple run's accuracy).
 - **That correction was as large as the answer.** At ss_cold, code 31 the correction took the
   ripple from 15.98 to 6.38 uV (design review RV4). Each code is now run at its own balancing
-  offset: a short run at the model's offset reads the net charge, the measured lead gain turns it
+  offset: a short run at the model's offset reads the net charge, the measured advance gain turns it
   into an offset step, a second short run refines it, and the ripple is read at the null of the
   two. The correction that remains is 0.003 to 0.12 dB in the runs made while designing.
-- **End-code lead gains split the mismatch change across both sources.** The DAC sits in the up
-  source alone, so only the up lead gain moves with the code. Splitting the change missed the
+- **End-code advance gains split the mismatch change across both sources.** The DAC sits in the up
+  source alone, so only the up advance gain moves with the code. Splitting the change missed the
   first step by up to 7 %.
 - **Net charge read from vctrl's drift was biased by a start packet.** With the redrawn drivers
   the first edges put about 1.25 fC more into the filter, which vctrl alone shows for four more

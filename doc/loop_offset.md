@@ -2,7 +2,7 @@
 
 The loop locks where the pump's net charge over one reference cycle is zero. The static phase
 offset that the pll bench reports (div edge minus ref edge, both read at half supply on ref_i and
-div at the PFD's inputs) is the phase at which the lead pulse cancels the rest of that charge:
+div at the PFD's inputs) is the phase at which the advance pulse cancels the rest of that charge:
 the drivers' switching charge, the up/down mismatch over the reset pulse and any skew between up
 and dn. On the core of the CI run of commit 066167a the pll bench read +15.8 to +17.1 ps at the
 three corners, and a tight run on the ss, -40 C die at 1.98 V read +30.79 ± 0.19 ps (the note on
@@ -18,9 +18,9 @@ charge bench. Each step changes one thing:
 
 | Step | Deck | Read |
 |---|---|---|
-| first pair | the charge bench's earlier form: one coincident edge pair from the operating point, vctrl held at V96 | net charge, turned into a balancing offset with the lead gains that the model bench's pair run measures at the same corner |
+| first pair | the charge bench's earlier form: one coincident edge pair from the operating point, vctrl held at V96 | net charge, turned into a balancing offset with the advance gains that the model bench's pair run measures at the same corner |
 | locked pair | the same deck with five edge pairs, one a reference period | net charge of each pair, turned into an offset in the same way |
-| filter | vctrl on loop_filter instead of the held source: the model bench's ripple run at offset 0, its offset step from the measured lead gain, a second ripple run there and the secant of the two | balancing offset, reltol 3e-6 |
+| filter | vctrl on loop_filter instead of the held source: the model bench's ripple run at offset 0, its offset step from the measured advance gain, a second ripple run there and the secant of the two | balancing offset, reltol 3e-6 |
 | input paths | as filter, with ref_i from an and2_2 (en high) and 15 fF, and div from a buf_2 behind an x1 stage and 10 fF, as in sitclk | balancing offset between ref_i and div at half supply |
 | loop trim | as input paths, at the code that cal_ctrl's search ends on in the whole loop, where it differs from the DC search's | balancing offset |
 

@@ -196,7 +196,7 @@ against the same corner in the CI run of commit e89d55c, compared by `scripts/pl
 |---|---|---|---|
 | lock_us | 6.837 | 6.920 | -0.083 |
 | freq_error_pct | 0.0103 | 0.00032 | +0.0100 |
-| spo_ps (div leads) | 34.92 | 39.11 | -4.19 |
+| spo_ps (div early) | 34.92 | 39.11 | -4.19 |
 | spo_spread_ps | 22.56 | 0.69 | |
 | spo_stderr_ps | 3.87 | 0.13 | |
 | phase_step_rms_ps | 29.7 | 0.85 | |

@@ -12,18 +12,18 @@ that point by itself, because the sources hold the offset, so the bench finds it
 | Run | Offsets | Length | reltol | Read |
 |---|---|---|---|---|
 | `ripple_drift` | the model's balancing offset of each code | 0.35 us | 3e-6 | net charge |
-| `ripple_balance` | run 1's offset less its charge over the lead gain | 0.35 us | 3e-6 | net charge |
+| `ripple_balance` | run 1's offset less its charge over the advance gain | 0.35 us | 3e-6 | net charge |
 | `ripple` | the zero of the line through runs 1 and 2 | 0.6 us | 1e-6 | ripple and net charge |
 
 - The net charge a cycle is the rise of C1 v(nz) + C2 v(vctrl) from one ref edge to the next,
   sampled 1 ns before each edge and averaged over every cycle after the first. C1 and C2 are the
   filter as built, fitted to its own ac impedance.
-- The lead gain is the pair run's, at the searched code: ref leading by 100 ps for offsets where
-  ref leads, div leading for the others. The bench fails if a leading ref does not add charge or
-  a leading div does not take it away. The trim DAC sits in the up source, so at codes 0 and 31
+- The advance gain is the pair run's, at the searched code: ref early by 100 ps for offsets where
+  ref is ahead, div early for the others. The bench fails if an early ref does not add charge or
+  an early div does not take it away. The trim DAC sits in the up source, so at codes 0 and 31
   the up gain is moved by the change of DC mismatch and the down gain is kept.
-- The line through runs 1 and 2 replaces the lead gain when their offsets lie more than 0.05 ps
-  apart and its slope is within a factor of two of the lead gain.
+- The line through runs 1 and 2 replaces the advance gain when their offsets lie more than 0.05 ps
+  apart and its slope is within a factor of two of the advance gain.
 - The ripple is the 12 MHz phasor of vctrl over the cycles after the third (four cycles in the
   0.6 us run), after a quadratic through samples one period apart takes out the drift. Phases
   are taken from each copy's own ref edge.
@@ -189,8 +189,8 @@ only the start.
 | spur_error_db | 0.36 | 0.14 | 0.33 |
 | residual_correction_db (worst code) | 0.123 | 0.014 | 0.026 |
 | searched code | 17 | 18 | 16 |
-| lead gain up (uA) | 53.59 | 56.44 | 51.95 |
-| lead gain down (uA) | 55.33 | 53.33 | 56.70 |
+| advance gain up (uA) | 53.59 | 56.44 | 51.95 |
+| advance gain down (uA) | 55.33 | 53.33 | 56.70 |
 | Kvco (MHz/V) | 208.7 | 201.8 | 190.4 |
 | V96 (V) | 0.825 | 0.967 | 0.780 |
 | qswitch_fc (pair run, searched code) | 0.009 | 1.236 | -0.467 |

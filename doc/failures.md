@@ -102,7 +102,8 @@ figures from `signoff sim` at the corner named.
   detector with the same 5 ns pulses as the reset checks. At ss_cold the delay's RC node reached
   0.38 V before div fell again, so div_late never rose. The detector's pulses are 20 ns wide now,
   as a reference half period (41 ns) always is. The first RC (47 kOhm, 80 fF) also gave 4.6 ns at
-  tt, and 31 kOhm gives 3.10, 4.20 and 2.40 ns at tt, ss_cold and ff_hot.
+  tt, and 31 kOhm gives 3.10, 4.20 and 2.40 ns at tt, ss_cold and ff_hot. The three slip readings at
+  25, 220 and 270 ns read the same with each time moved 5 ns either way (ss_cold and ff_hot).
 - **up rose 11 to 18 ps after dn.** With ref and div coincident, up crossed half supply 10.9 to
   18.2 ps after dn at every corner and supply end (charge bench, extracted core), because both
   leave the PFD through a buf_2 and cp_core's drivers put 20 um of gate on up and 14 um on dn. The
@@ -148,6 +149,16 @@ figures from `signoff sim` at the corner named.
   was doubled and the degeneration halved, for 0.73 to 0.97 V over the corners at both supply ends.
 - **VCO bench too slow.** A staircase at a 10 ps step limit took over 11 CPU-minutes. A coarse
   staircase finds the bracket and a short fine pass runs on two points either side of V96.
+- **Power-down switch starved the NMOS bias.** A first power-down put an NMOS switch in series
+  between xmpn and nb. With en high it starved the footers' mirror, so fmax at tt fell to 177 MHz
+  and the ring started at only 22 MHz at ss_cold. nb is now clamped to vss by an NMOS whose gate is
+  the bleed's switched end (nbleed), which sits within 10 mV of vss while en is high and follows ni
+  to vdd while en is low, so nothing is in series with the mirror (vco and startup_vco benches,
+  schematic).
+- **Ring drew current with en low.** With only the two series switches and ni pulled to vdd, nb
+  floated at about 0.43 V at ff_hot, the footers mirrored xmpn's leakage and the ring drew about
+  0.33 uA, and r5 settled at 0.33 to 0.61 V with the output buffer conducting. The nb clamp above
+  and a PMOS that parks r5 at vdd stop both (powerdown bench, 1.72 uA at ff_hot for the whole IP).
 
 ## Start-up
 

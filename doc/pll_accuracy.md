@@ -37,7 +37,9 @@ The run keeps the product's timing, and each corner's run ends with its own read
 | end of run | 4 after the reference stops | |
 
 spo_ps and its spread are taken over the 40 reference cycles from ready to the last reference
-edge. The bench stops the reference with a timer that starts at ready, 20 ns into a low half
+edge. The idd_ma window starts and ends on falling reference edges after ready. A rerun of the
+CI run's tt deck with the window moved 5 ns earlier and later read 0.203509 and 0.203503 mA
+against 0.203500 mA. The bench stops the reference with a timer that starts at ready, 20 ns into a low half
 period, and ends the run with ngspice's `stop when` on the same timer.
 
 SETTLE came down from 36 to 12 cycles. The earlier tight run at tt showed the phase within 2 ps of

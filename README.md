@@ -170,7 +170,7 @@ in that release's CI run. A second `.ci/run` on a fresh clone of commit 894967a,
 only documents, plots, the pending list, one row's description and a print of the CPU-time script
 (with its test) after 7d18b85, gave every figure equal
 (`values.csv` identical for both configurations), in 148 CPU-minutes of benches and 27 minutes of
-sign-off. A third run, on a fresh clone of commit bdbb8f1, in which the phase lead of ref or div is
+sign-off. A third run, on a fresh clone of commit bdbb8f1, in which ref or div running early is
 called an advance throughout the code and notes, again gave identical values, in 131 CPU-minutes
 of benches (pll 1098 to 1169 s a corner, cal 1169 s, model 569 to 622 s a corner) and 24 minutes of
 sign-off. The CPU times move by a sixth between these runs of the same benches.

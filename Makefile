@@ -28,23 +28,31 @@ $(COSIM)/cal_ctrl_short.so: $(RTL)
 	cd $(COSIM)/short && ngspice vlnggen -- $(VLFLAGS) -GLOCK_WAIT=24 -GSETTLE=4 $(abspath rtl/cal_ctrl_cosim.v) $(abspath rtl/cal_ctrl.sv)
 	cp $(COSIM)/short/cal_ctrl_cosim.so $@
 
-# Magic exits 0 even when its script fails, so the GDS is checked instead
-layout:
-	mkdir -p $(BUILD)
-	rm -f $(BUILD)/gds/cp_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cp_core.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || true
-	test -s $(BUILD)/gds/cp_core.gds || { tail -20 $(BUILD)/layout.log; exit 1; }
+# Every drawn block has its Magic script in layout/ and its own configuration in signoff/.
+# Each script writes build/mag/BLOCK/ and build/gds/BLOCK.gds.
+DRAWN := cp_core
 
-# The simulated netlist: Magic's extraction through signoff, with the parallel fingers of
-# each device merged into one multi-finger device, so that ngspice evaluates about 90
-# devices instead of 450. Every extracted capacitor is kept.
-extract: layout
-	rm -f $(BUILD)/extracted/cp_core.spice $(BUILD)/extracted/cp_core_merged.spice
-	signoff extract signoff/cp_core.toml -D extracted_netlist= --to $(BUILD)/extracted
-	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/cp_core.spice $(BUILD)/extracted/cp_core_merged.spice
+layout: $(DRAWN:%=layout-%)
+
+# Magic exits 0 even when its script fails, so the GDS is checked instead
+layout-%: layout/%.tcl
+	mkdir -p $(BUILD)
+	rm -f $(BUILD)/gds/$*.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null > $(BUILD)/layout_$*.log 2>&1 || true
+	test -s $(BUILD)/gds/$*.gds || { tail -20 $(BUILD)/layout_$*.log; exit 1; }
+
+# The simulated netlists: Magic's extraction through signoff, with the parallel fingers of
+# each device merged into one multi-finger device (cp_core: about 90 devices instead of 450).
+# Every extracted capacitor is kept.
+extract: $(DRAWN:%=extract-%)
+
+extract-%: layout-%
+	rm -f $(BUILD)/extracted/$*.spice $(BUILD)/extracted/$*_merged.spice
+	signoff extract signoff/$*.toml -D extracted_netlist= --to $(BUILD)/extracted
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $(BUILD)/extracted/$*_merged.spice
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} doc/plot_layout.py
+	for block in $(DRAWN); do $${PYTHON_EXE:-python3} doc/plot_layout.py $$block || exit 1; done
 
 # Datasheet plots from a sign-off run's folder. The model plots come last, because an
 # older run has no model outputs and stops make there.

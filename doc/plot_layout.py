@@ -4,8 +4,6 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "cp_core.gds")
-PNG = os.path.join(ROOT, "doc", "cp_core_layout.png")
 
 # GDS layer/datatype and colour, bottom to top
 LAYERS = [
@@ -23,6 +21,9 @@ LAYERS = [
 
 
 def main():
+    block = sys.argv[1] if len(sys.argv) > 1 else "cp_core"
+    GDS = os.path.join(ROOT, "build", "gds", f"{block}.gds")
+    PNG = os.path.join(ROOT, "doc", f"{block}_layout.png")
     if not os.path.exists(GDS):
         sys.exit(f"{GDS} is missing: run make layout first")
     view = lay.LayoutView()

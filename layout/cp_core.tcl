@@ -151,9 +151,9 @@ array set model_name {
 # START CLEAN
 # Old views go first, because load would read a stale cp_core.mag
 set schematic [file normalize ip/cp_core.sp]
-file mkdir build/mag build/gds
-foreach old [glob -nocomplain build/mag/*.mag] { file delete $old }
-cd build/mag
+file mkdir build/mag/cp_core build/gds
+foreach old [glob -nocomplain build/mag/cp_core/*.mag] { file delete $old }
+cd build/mag/cp_core
 # Every coordinate below is in Magic internal units of 5 nm
 units internal
 load cp_core
@@ -667,5 +667,5 @@ foreach net $ports {
 # SAVE
 select clear
 writeall force cp_core {*}$device_cells
-gds write ../gds/cp_core.gds
+gds write ../../gds/cp_core.gds
 quit -noprompt

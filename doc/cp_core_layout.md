@@ -2,7 +2,7 @@
 
 The charge-pump core is drawn by `layout/cp_core.tcl`, a Magic script that places the PDK's own
 device generators and draws every wire and via itself. `make layout` runs it in batch and writes
-`build/mag/cp_core.mag` with its device cells beside it, and `build/gds/cp_core.gds`.
+`build/mag/cp_core/cp_core.mag` with its device cells beside it, and `build/gds/cp_core.gds`.
 `make layout-png` redraws the picture below from that GDS. The script reads every device's model,
 width, length and finger count from `ip/cp_core.sp`, so sizes are kept in one place. It holds only
 how each device is wired and placed, and LVS checks that wiring against the schematic.

@@ -37,7 +37,9 @@ xload out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
 .nodeset v(xdut.hold)=0
 
 .save v(vdd) v(clk) v(out) v(inp) v(inn) vprobe_p#branch vprobe_n#branch vdut#branch
-.tran 20p 525n
+* The last hold read falls 1 ns before the seventh clock edge, near 524.4 ns, and later at ss_cold.
+* The run ends at 530 ns so that read stays inside it.
+.tran 20p 530n
 
 .control
 * IDLE CURRENT

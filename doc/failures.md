@@ -136,6 +136,26 @@ figures from `signoff sim` at the corner named.
 - **Offset sigma 4.9 mV.** The first sizes (pair 8/1, latch 1/0.15) left too little margin against
   the 10 mV (3 sigma) budget. The pair is 12/1 and the latch 2/0.6 now, for about 2.9 mV sigma in
   32 seeded runs at tt.
+- **Offset over 8 mV on the drawn comparator.** The first extraction of `layout/comparator.tcl`
+  gave 8.26 mV at tt (seed 12) and 9.26 mV at ss_cold (two of 16 seeds over) against 6.74 mV on
+  the schematic (`cmp_offset`, 16 seeds). The spread was the same on both netlists (sigma 2.2 to
+  3.6 mV at tt over 48 seeds), so 8 mV sat only 2.2 to 2.6 sigma out at 1.1 V common mode and
+  which seed came out worst moved with the extraction's device order. A 10 mV shift of one input
+  device's threshold moved the offset 9 to 10 mV, one of the NMOS latch's 0 to 3 mV, and a latch
+  four times larger changed nothing. The input pair is 24/1 um now, for sigma 1.6 to 2.2 mV at
+  tt over 48 seeds on the extraction and a worst of 5.26 mV over 16 seeds at any corner.
+- **Kickback grew with the pair.** With the pair doubled, the cancellation devices no longer
+  balance the corners: the extracted comparator draws 7.2, 17.2 and 10.7 fC at tt, ss_cold and
+  ff_hot at 1.15 V common mode (`comparator` bench, 1 pF source), against 5.8, 10.6 and 12.0 fC
+  for the same sizes on the schematic and 2.8 to 4.6 fC for the 12/1 pair. A longer cancellation
+  device moves ff_hot by about 17 fC per um and ss_cold by only 4, because the slow decision at
+  ss_cold lets more of the input devices' charge in before the output moves. They are 6/3.4 um
+  (0.85 of the channel area), the least worst corner on the extraction. The kickback has no row.
+  In the cal bench on the extraction (tt and ss_cold, seeds 1 and 2, vcal 0.6 and 1.1 V) the
+  mismatch after calibration stays at 0.06 to 0.16 % and the precharge error at 0.04 to 0.30 mV.
+- **Last decision read fell off the run.** The comparator bench ended at 525 ns, and its last read
+  of the held output sits near 524.4 ns and later at ss_cold, so a slower comparator read nothing
+  there. The run ends at 530 ns.
 
 ## VCO and divider
 

@@ -13,6 +13,7 @@ from model import jitter, loop
 
 STAGE = ("xph1", "xpi1", "xni1", "xnf1")  # stage 1 stands for all five
 RING_DEVICE = re.compile(r"^x(ph|pi|ni|nf)\d+$")
+RING_NODE = re.compile(r"^r(\d+)$")
 SUPPLIES = ("vdd", "vss")
 
 
@@ -38,8 +39,51 @@ def vco_devices(netlist):
         for kind, count in (("fet", 4), ("res", 3)):
             if len(words) > count + 1 and kind in words[count + 1].lower():
                 devices[words[0].lower()] = {"kind": kind, "nodes": [word.lower() for word in words[1:1 + count]],
-                                             "model": words[count + 1], "parameters": " ".join(words[count + 2:])}
-    return devices
+                                             "model": words[count + 1], "parameters": " ".join(words[count + 2:]),
+                                             "instance": words[0].lower()}
+    return ring_names(devices)
+
+
+def ring_names(devices):
+    """The ring's MOSFETs under their schematic names, found by their nets.
+
+    An extraction numbers its devices and may list a drain as the source, so each stage is found
+    from its ring node: the input pair has a ring node on its gate and the stage's output on its
+    channel, and the header and footer share the pair's other channel node. Every renamed device
+    lists that shared node or the output first. Other devices keep their names.
+    """
+    def ring_index(node):
+        match = RING_NODE.match(node)
+        return match and int(match.group(1))
+
+    named = {}
+    for name, device in devices.items():
+        nodes = device["nodes"]
+        if device["kind"] != "fet" or not ring_index(nodes[1]):
+            continue
+        for first, last in ((0, 2), (2, 0)):
+            stage = ring_index(nodes[first])
+            if stage and stage != ring_index(nodes[1]):
+                polarity = "pi" if "pfet" in device["model"].lower() else "ni"
+                named[f"x{polarity}{stage}"] = {**device, "nodes": [nodes[first], nodes[1], nodes[last], nodes[3]]}
+    for input_name, rail_name in (("pi", "ph"), ("ni", "nf")):
+        for stage in range(1, STAGES + 1):
+            pair = named.get(f"x{input_name}{stage}")
+            if not pair:
+                continue
+            inner = pair["nodes"][2]
+            for name, device in devices.items():
+                nodes = device["nodes"]
+                if device["kind"] != "fet" or device["instance"] == pair["instance"] or inner not in (nodes[0], nodes[2]):
+                    continue
+                first, last = (0, 2) if nodes[0] == inner else (2, 0)
+                named[f"x{rail_name}{stage}"] = {**device, "nodes": [nodes[first], nodes[1], nodes[last], nodes[3]]}
+    taken = {device["instance"] for device in named.values()}
+    others = {name: device for name, device in devices.items() if device["instance"] not in taken}
+    clashes = sorted(name for name in others if RING_DEVICE.match(name))
+    if clashes:
+        raise BenchError("vco devices " + ", ".join(clashes) + " carry ring names but sit off the ring")
+    return {**others, **named}
 
 
 def channel(device):
@@ -84,7 +128,8 @@ def ring_stage(devices):
     if not bias:
         raise BenchError("ring stage has no bias node")
     return {"devices": stage, "output": output, "nodes": [output] + sorted(channel - {output}),
-            "ring": sorted(outputs), "bias": bias}
+            "ring": sorted(outputs), "bias": bias,
+            "instances": sorted(device["instance"] for device in ring)}
 
 
 # RING TRANSIENT: ISF AND BIAS-NODE SENSITIVITIES
@@ -441,10 +486,10 @@ cout out1 0 50f"""
     for index, (label, output) in enumerate(outputs):
         control += [f"noise {output} vctrl {BIAS_SWEEP} 1", "setplot previous", f"write bias_noise_{index}.raw"]
     simulate(env, "bias_noise", "noise of the vco's bias nodes from the bias network", body, "\n".join(control))
-    return bias_noise_analysis(env["dir"], nodes, outputs, white)
+    return bias_noise_analysis(env["dir"], nodes, outputs, stage["instances"], white)
 
 
-def bias_noise_analysis(folder, nodes, outputs, white=False):
+def bias_noise_analysis(folder, nodes, outputs, ring_instances, white=False):
     spectra, ring_share = {}, 0.0
     for index, (label, output) in enumerate(outputs):
         waves = measure.read_raw(folder / f"bias_noise_{index}.raw")
@@ -455,7 +500,7 @@ def bias_noise_analysis(folder, nodes, outputs, white=False):
             part = noise_part(key)
             if not part:
                 continue
-            if RING_DEVICE.match(part[0].split(".")[-1]):
+            if part[0].split(".")[-1] in ring_instances:
                 if not part[1]:
                     ring += values ** 2
             elif part[1]:

@@ -257,9 +257,46 @@ def test_stage_nodes_and_bias_nodes_come_from_the_netlist(tmp_path):
 
 
 def test_a_missing_stage_device_fails(tmp_path):
-    devices = noise_runs.vco_devices(vco_netlist(tmp_path, lambda text: text.replace("xnf1 ", "xnf9 ")))
+    def drop_footer(text):
+        return "\n".join(line for line in text.splitlines() if not line.startswith("xnf1 "))
+    devices = noise_runs.vco_devices(vco_netlist(tmp_path, drop_footer))
     with pytest.raises(block_runs.BenchError, match="xnf1"):
         noise_runs.ring_stage(devices)
+
+
+def test_an_extraction_numbers_its_devices_and_swaps_drains(tmp_path):
+    # Magic's netlist: devices numbered in its own order, some listed source first
+    schematic = noise_runs.ring_stage(noise_runs.vco_devices(vco_netlist(tmp_path)))
+    text = vco_netlist(tmp_path).read_text()
+    lines, numbered = text.splitlines(), []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].startswith("x") and words[0] != "xrdeg":
+            if words[0] in ("xpi1", "xph3", "xnf2"):
+                words[1], words[3] = words[3], words[1]
+            words[0] = f"X{100 - index}"
+            line = " ".join(words)
+        numbered.append(line)
+    path = tmp_path / "extracted.spice"
+    path.write_text("\n".join(numbered))
+    devices = noise_runs.vco_devices(path)
+    stage = noise_runs.ring_stage(devices)
+    assert stage["output"] == schematic["output"] == "r1"
+    assert stage["nodes"] == schematic["nodes"]
+    assert stage["bias"] == schematic["bias"]
+    assert devices["xpi1"]["nodes"] == ["r1", "r5", "p1", "vdd"]
+    assert devices["xph3"]["nodes"] == ["p3", "ni", "vdd", "vdd"]
+    assert devices["xnf2"]["nodes"] == ["s2", "nb", "vss", "vss"]
+    assert len(stage["instances"]) == 20 and all(name.startswith("x") and name[1:].isdigit() for name in stage["instances"])
+    assert not any(noise_runs.RING_DEVICE.match(name) for name in noise_runs.bias_network(devices, stage))
+
+
+def test_a_device_named_for_the_ring_but_off_it_fails(tmp_path):
+    devices_text = vco_netlist(tmp_path).read_text().replace("xpb1 o1 r5", "xpi9 o1 r5")
+    path = tmp_path / "cells.spice"
+    path.write_text(devices_text)
+    with pytest.raises(block_runs.BenchError, match="xpi9"):
+        noise_runs.vco_devices(path)
 
 
 def test_a_netlist_without_the_vco_fails(tmp_path):

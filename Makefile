@@ -30,7 +30,7 @@ $(COSIM)/cal_ctrl_short.so: $(RTL)
 
 # Every drawn block has its Magic script in layout/ and its own configuration in signoff/.
 # Each script writes build/mag/BLOCK/ and build/gds/BLOCK.gds.
-DRAWN := cp_core comparator
+DRAWN := cp_core comparator vco
 
 layout: $(DRAWN:%=layout-%)
 

@@ -179,6 +179,26 @@ figures from `signoff sim` at the corner named.
   floated at about 0.43 V at ff_hot, the footers mirrored xmpn's leakage and the ring drew about
   0.33 uA, and r5 settled at 0.33 to 0.61 V with the output buffer conducting. The nb clamp above
   and a PMOS that parks r5 at vdd stop both (powerdown bench, 1.72 uA at ff_hot for the whole IP).
+- **Ring nodes of 5.3 to 5.9 fF in the first drawn VCO.** Most of it was drain-to-source
+  coupling along full-length contact strips (about 1.2 fF a node) and the unused gate pads that
+  the kit's generator draws on every finger of a two-finger device at minimum length. Contacts
+  now cover the middle fifth of each ring finger, with metal1 only at the wired end, and each
+  ring device is two pad-less single-finger cells on one drain, joined by a poly bar of its own.
+- **Source strips cut off in LVS.** Tcl's expr turned a contact coverage of "+43" into 43, which
+  centred the metal1, and metal1 that missed the contact left source strips unconnected. The
+  signs are built as strings, and the via coverage is kept above half of what the diffusion
+  coverage leaves.
+- **Floating dummy resistor segments.** The resistors' dummy segments were left unconnected,
+  which made ngspice's matrix singular and a vco run 4.5 times slower (92 s of analysis). Both
+  ends of every dummy segment are tied to the guard ring and the ring to vss.
+- **r5 over 3 fF and the ring nodes 19 % apart.** With stages 1 2 3 above the NMOS row and 5 4
+  below it, the extraction gave r1 to r5 2.77, 2.76, 2.93, 2.90 and 3.33 fF against at most 3 fF
+  a node and 10 % between them (`ring` bench of `signoff/vco.toml`). About fifteen placement
+  variants moved no node by more than 0.03 fF. Extractions with parts left out showed where r5's
+  excess sat: xmoff_r5 cost it 0.26 fF, o1's column 0.015 fF, and the rest was its turn up to
+  stage 1's gate contact. Stage 1's NMOS gate contact now sits below the NMOS row on r5's own
+  metal2 track, so r5 runs straight like r4, and xmoff_r5's drain lies under that contact. The
+  nodes are 2.69 to 2.93 fF, 8.5 % apart, and the five stage delays at tt agree within 3.4 %.
 
 ## Start-up
 

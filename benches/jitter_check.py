@@ -155,14 +155,17 @@ def pooled_jitter(runs, copy):
 
 def bias_levels(env, v96, network):
     """White short-circuit noise of each bias-network device at the vco's operating point."""
+    # en is a port, so the instance's own net gives its voltage
+    ports = {"en": env["vdd"]}
     nodes = sorted({name for device in network.values() for name in device["nodes"]}
-                   - set(noise_runs.SUPPLIES) - {"vctrl"})
+                   - set(noise_runs.SUPPLIES) - {"vctrl"} - set(ports))
     body = f"""vsupply vdd 0 {env['vdd']}
 vctrl vctrl 0 {v96}
 xvco vdd 0 vdd vctrl clk vco"""
     control = "op\n" + "\n".join(f'let v_{name} = v(xvco.{name})\necho "v_{name} = $&v_{name}"' for name in nodes)
     figures = simulate(env, "bias_op", "operating point of the vco's bias network", body, control)
-    voltages = {"vdd": np.array([env["vdd"]]), "vss": np.zeros(1), "vctrl": np.array([v96])}
+    voltages = {"vdd": np.array([env["vdd"]]), "vss": np.zeros(1), "vctrl": np.array([v96]),
+                **{name: np.array([value]) for name, value in ports.items()}}
     for name in nodes:
         voltages[name] = np.array([figure(figures, f"v_{name}", "bias_op")])
     _, noise = noise_runs.device_noise_run(env, network, {"phase": np.zeros(1), "voltages": voltages},

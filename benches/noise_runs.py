@@ -444,7 +444,8 @@ def device_noise_analysis(waves, devices, points):
     totals, flickers = {}, {}
     for key, values in waves.items():
         part = noise_part(key)
-        match = re.match(r"^xn(\d+)_(\w+)$", part[0]) if part else None
+        # The kit's fixed-width resistors wrap the resistor one level down (xn0_x54.x0)
+        match = re.match(r"^xn(\d+)_(\w+)(\.\w+)?$", part[0]) if part else None
         if match:
             target = flickers if part[1] else totals
             index = (int(match.group(1)), match.group(2))
@@ -500,7 +501,7 @@ def bias_noise_analysis(folder, nodes, outputs, ring_instances, white=False):
             part = noise_part(key)
             if not part:
                 continue
-            if part[0].split(".")[-1] in ring_instances:
+            if part[0].split(".")[1] in ring_instances:
                 if not part[1]:
                     ring += values ** 2
             elif part[1]:

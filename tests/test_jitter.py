@@ -407,6 +407,19 @@ def test_device_noise_is_split_into_white_and_flicker():
         noise_runs.device_noise_analysis(waves, devices, points)
 
 
+def test_a_fixed_width_resistor_is_read_one_level_down():
+    # The kit's res_high_po_0p35 wraps the resistor in an instance x0
+    freq = np.logspace(3, 9, 13)
+    points = {"phase": np.array([0.0])}
+    waves = {"frequency": freq,
+             "onoise_r.xn0_x54.x0.rbody": np.sqrt(2e-24 * np.ones(13)),
+             "onoise_r.xn0_x54.x0.rbody_thermal": np.sqrt(2e-24 * np.ones(13)),
+             "onoise_r.xn0_x54.x0.rhead": np.sqrt(1e-24 * np.ones(13))}
+    devices = {"x54": {"kind": "res", "nodes": ["ni", "nbleed", "vss"]}}
+    _, noise = noise_runs.device_noise_analysis(waves, devices, points)
+    assert noise["x54"]["white"] == pytest.approx([3e-24], rel=1e-9)
+
+
 # TRANSIENT-NOISE CHECK
 
 

@@ -235,11 +235,17 @@ the test or run that covers it.
      - as RV2
    * - PR6
      - A residual of 0.01 fC leaves about 0.4 uV of ripple, up to half of it at the trimmed
-       code. A 24-cycle tail after ready raises the offset's standard error at ss_cold.
+       code. A 24-cycle tail after ready raises the offset's standard error at ss_cold. The
+       VCO has about 5 fF a ring node of headroom before V96 passes 1.05 V at ss_cold, and r5
+       alone carries the output buffer's input.
      - minor
      - The residual correction is printed and held under 0.3 dB. The pll run keeps 40
-       reference cycles after ready.
-     - project rows ``ripple_residual`` and ``spo_stderr`` (at most 5 ps); ``pll`` spo_cycles
+       reference cycles after ready. The drawn VCO holds each ring node to 3 fF of extracted
+       capacitance and the five to 10 % of their mean, and r1 to r4 each drive a copy of the
+       buffer's first stage.
+     - project rows ``ripple_residual`` and ``spo_stderr`` (at most 5 ps); ``pll`` spo_cycles;
+       ``signoff/vco.toml`` rows ``ring_wire``, ``ring_balance`` and ``v96`` on the extraction,
+       and ``vco_v96_supply`` on it at both supply ends
    * - PR3
      - At ss_cold the loop is within 0.05 % at 6.84 us and the 32nd quiet cycle comes 1.0 to
        1.6 us later, so ready comes at 13.3 to 14.0 us. A flag before the 0.05 % point would

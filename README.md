@@ -7,9 +7,10 @@ filter is held, both pump sources steer into a small capacitor for a fixed windo
 comparator judges the sign of the result, and a successive-approximation search in `cal_ctrl`
 sets a 5-bit trim DAC on the up source. A lock detector in the PFD raises a lock flag after 32
 quiet reference cycles, which starts the search and tells the microcontroller when the clock may
-be used, and an enable pin powers the whole IP down. The pump core (cp_core) is drawn in Magic from the kit's
-device generators and its extraction replaces its schematic in every bench. The other blocks are
-simulated as schematics. A Python loop model takes its parameters from block runs at each corner
+be used, and an enable pin powers the whole IP down. The pump core (cp_core), the VCO and the
+comparator are drawn in Magic from the kit's device generators, and their extractions replace
+their schematics in every bench. The PFD, the divider and the loop filter are simulated as
+schematics. A Python loop model takes its parameters from block runs at each corner
 and gives the spur, phase margin and jitter, and cal_ctrl has its own testbench, reset test and
 stock OpenROAD flow.
 
@@ -193,12 +194,12 @@ none, and the VCO's current comes from its control voltage and a bleed resistor.
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `sitclk.sp` |
-| `layout/` | the Magic script that draws cp_core from the kit's device generators |
+| `layout/` | the Magic scripts that draw cp_core, the VCO and the comparator from the kit's device generators (and, for the comparator's latch, the kit's standard cells) |
 | `rtl/` | `cal_ctrl.sv` and its co-simulation wrapper |
 | `model/` | the loop model (`loop.py`): filter, sampled loop gain, ripple, spur and jitter |
 | `benches/` | ngspice decks, one a bench, the measurement code they call, the command benches (`loop_model.py` for the model, `margin.py`, `charge.py`, `drift.py`) with the block, noise and ripple runs they share, the jitter check's configuration, and cal_ctrl's own testbenches (`logic/`) |
 | `flow/` | cal_ctrl's configuration and constraints for the stock OpenROAD flow, and the script that runs it |
-| `signoff/` | the sign-off configurations (`sitclk.toml`, and `cp_core.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`sitclk.toml`, and `cp_core.toml`, `vco.toml` and `comparator.toml` for the drawn blocks), the locked limits and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
 | `scripts/` | the merge of the extracted core's fingers, the accuracy comparisons of the pll bench and of the ripple run, the comparison of one trim code's mismatch readings at two calibration voltages, and the CPU-time summary of a sign-off run |
 | `doc/` | datasheet and its plot scripts, cal_ctrl, layout, crossed corners, loop offset, mismatch readings, pll and ripple accuracy, jitter check, design review, design failures |
@@ -221,7 +222,7 @@ From a fresh clone:
 ```
 make lock             # builds cal_ctrl and the extracted core, runs the whole loop at tt
 make test             # builds cal_ctrl and runs the tests of the model, the measurement code and scripts
-make extract          # draws cp_core, extracts it through signoff and merges its fingers
+make extract          # draws cp_core, the comparator and the VCO, extracts each through signoff and merges its fingers
 make crossed          # the block benches at the crossed corners (about 7 minutes on 2 cores)
 make -j2 crossed-loop # the whole loop on the ss, -40 C die at 1.98 V and the ff, 85 C die at 1.62 V
 make -j2 tight-loop   # the whole loop at tight options on the ss, -40 C die at 1.62 and 1.98 V

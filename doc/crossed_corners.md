@@ -23,9 +23,12 @@ crossed corners, so the loop's phase margin, spur and jitter there are not known
 ## Run
 
 The table's figures are from one run, `make crossed` (`signoff run corners/crossed.toml -j 2
---out build/crossed/run`), of commit 341d3f0. cp_core is its merged extraction, as in sign-off
-(the configuration names it as cp_core's `extracted` netlist), and every other block is its
-schematic. The run ended SIGNOFF PASS.
+--out build/crossed/run`), of commit 6e6722b. cp_core, the VCO and the comparator are their
+merged extractions, as in sign-off (the configuration names each as its block's `extracted`
+netlist), and the PFD, divider and filter are schematics. signoff's table calls every row "on the
+schematic" because the configuration mixes extracted and schematic blocks. The run ended SIGNOFF
+PASS. An earlier run, of commit 341d3f0 with every block but cp_core as a schematic, also met
+every row.
 
 ## Results
 
@@ -33,39 +36,40 @@ Where a bench runs at three calibration voltages, the worst of the three is give
 
 | Block | Figure | Limit | ss_cold_high | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | Status |
 |---|---|---|---|---|---|---|---|
-| vco | V96 (V) | 0.6 to 1.1 | 0.921 | 0.730 | 0.894 | 0.879 | met |
+| vco | V96 (V) | 0.6 to 1.1 | 0.894 | 0.723 | 0.871 | 0.877 | met |
 | vco | divides by 8 at fmax | 1 | 1 | 1 | 1 | 1 | met |
-| vco | Kvco at V96 (MHz/V) | reported | 207 | 215 | 229 | 175 | |
-| vco | fmax, vctrl = vdd (MHz) | reported | 288 | 287 | 226 | 293 | |
+| vco | Kvco at V96 (MHz/V) | reported | 218 | 220 | 238 | 180 | |
+| vco | fmax, vctrl = vdd (MHz) | reported | 306 | 291 | 237 | 300 | |
 | cp | up current at 0.85 V (uA) | 45 to 55 | 50.00 | 49.96 | 49.87 | 50.04 | met |
 | cp | down current at 0.85 V (uA) | 45 to 55 | 50.47 | 49.79 | 50.45 | 49.75 | met |
-| cp | net switching charge at 0.85 V (fC) | reported | -2.88 | -0.66 | -0.13 | -0.82 | |
-| buffer | phase margin (deg) | at least 60 | 88.2 | 86.9 | 87.7 | 87.7 | met |
-| pfd | reset pulse (ns) | 0.5 to 1.5 | 1.015 | 0.728 | 0.880 | 0.971 | met |
-| comparator | every ±2 mV decision right | reported | yes | yes | yes | yes | |
-| comparator | decision time (ns) | reported | 8.29 | 2.07 | 8.99 | 1.96 | |
+| buffer | phase margin (deg) | at least 60 | 88.1 | 86.8 | 87.6 | 87.6 | met |
+| pfd | reset pulse (ns) | 0.5 to 1.5 | 0.985 | 0.702 | 0.849 | 0.944 | met |
+| comparator | every ±2 mV decision right | 1 | yes | yes | yes | yes | met |
+| comparator | decision time (ns) | at most 20 | 8.52 | 2.78 | 9.71 | 2.48 | met |
+| comparator | kickback at 1.15 V common mode (fC) | reported | 8.0 | 10.5 | 17.2 | 10.7 | |
 | cmp_offset | offset, nominal (mV) | at most 8 | 0.26 | 0.26 | 0.26 | 0.26 | met |
-| cal | mismatch after calibration (%) | at most 2 | 1.21 at 0.6 V | 1.46 at 0.6 V | 1.49 at 0.6 V | 1.56 at 0.6 V | met |
-| cal | mismatch before calibration (%) | reported | 1.16 at 1.1 V | 0.98 at 0.6 V | 1.33 at 1.1 V | 1.18 at 0.6 V | |
+| cal | mismatch after calibration (%) | at most 2 | 0.090 at 1.1 V | 0.144 at 1.1 V | 0.302 at 1.1 V | 0.205 at 0.85 V | met |
+| cal | mismatch before calibration (%) | reported | 0.98 at 1.1 V | 0.15 at 1.1 V | 1.25 at 0.85 V | 0.18 at 0.6 V | |
 | cal | final trim code | reported | 18 | 16 | 19 | 16 | |
-| cal | precharge residue (mV) | at most 8 | 0.054 at 1.1 V | 0.087 at 0.85 V | 0.16 at 0.85 V | 0.20 at 1.1 V | met |
-| startup_cp | Icp error after a supply ramp (%) | at most 10 | 1.13 | 0.57 | 1.13 | 0.30 | met |
-| startup_vco | ring at vctrl = 0 after a supply ramp (MHz) | at least 10 | 37.1 | 48.6 | 37.2 | 37.0 | met |
-| filter | impedance at 12 MHz (dB re 1 Ohm) | reported | 62.9 | 64.6 | 64.5 | 63.0 | |
+| cal | precharge residue (mV) | at most 8 | 0.116 at 1.1 V | 0.161 at 1.1 V | 0.369 at 0.85 V | 0.268 at 1.1 V | met |
+| startup_cp | Icp error after a supply ramp (%) | at most 10 | 1.11 | 0.62 | 1.06 | 0.36 | met |
+| startup_vco | ring at vctrl = 0 after a supply ramp (MHz) | at least 10 | 39.1 | 48.5 | 39.2 | 36.0 | met |
+| filter | R (kOhm), C2 (pF) | within 20 % of 5.3, 8 | 5.82, 9.04 | 4.71, 7.19 | 4.37, 7.20 | 6.27, 9.03 | met |
 
 ## Notes
 
 - Every row is met at every crossed corner, and no block was changed for them.
 - The supply crossings of the VCO repeat what the project row on V96 at both supply ends already
-  holds on the locked corners. ff_hot_low gives the same 0.730 V as ff_hot at 1.62 V.
-- The passives crossings move the VCO most. Low resistors at ss raise Kvco to 229 MHz/V and lower
-  fmax to 226 MHz, while high resistors at ff lower Kvco to 175 MHz/V. Both stay inside the
+  holds on the locked corners. ff_hot_low gives 0.723 V against 0.726 V for ff_hot at 1.62 V
+  in the run of the drawn VCO's own benches.
+- The passives crossings move the VCO most. Low resistors at ss raise Kvco to 238 MHz/V and lower
+  fmax to 237 MHz, while high resistors at ff lower Kvco to 180 MHz/V. Both stay inside the
   architecture's budget of 150 to 250 MHz/V.
-- The smallest margin is the mismatch after calibration, 1.56 % against 2 % at ff_hot_rc_high,
-  and its worst reading is at vctrl 0.6 V at every crossing. The net switching charge in the table
-  is the cp bench's reading with the first leg drivers, which that bench no longer prints. The
-  charge bench now holds it at both supply ends on every process corner, and the whole loop runs
-  at the two supply crossings (below).
+- The mismatch after calibration is 0.30 % at worst, against 1.56 % in the run of commit 341d3f0,
+  whose core had the first leg drivers and whose comparator was a schematic with half the
+  present input pair. We have not taken that difference apart.
+- The comparator's kickback is largest at ss_cold_rc_low (17.2 fC), as at ss_cold, because the
+  slow decision lets more of the input devices' charge through (Design failures, Comparator).
 - The comparator offset bench resolves 1 mV. The nominal offset is inside one step at every
   corner, and all four print the same value.
 - The cal bench lists precharge_error_mv in `as_printed`. Its values sit far below the 8 mV
@@ -126,3 +130,22 @@ has halved. The short decks of the note on the loop offset predicted +19.9 ps fo
 The phase is still settling after ready in both runs (+2.4 ps in the first four cycles, +19.9 ps
 in the last four of the tight run), so the offset's standard error is mostly that trend.
 
+
+## Crossed supply with the drawn VCO and comparator
+
+`make -j2 crossed-loop` was run again on commit 6e6722b, where the VCO and the comparator are
+their merged extractions as well as cp_core, at the pll bench's options with the 40-cycle tail
+after ready. Each run's `run.sp` reads `.param vdd=1.98` or `.param vdd=1.62`.
+
+| Run | Lock (us) | Ready after en (us) | Static phase offset (ps) | Phase step rms (ps) | Frequency error after ready (%) | Trim | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss_cold die, 1.98 V | 6.67 | 11.21 | +17.5 ± 5.7 | 25.6 | 0.0082 ± 0.0050 | 18 | 1727 |
+| ff_hot die, 1.62 V | 4.09 | 9.30 | -7.6 ± 2.0 | 12.3 | 0.0049 ± 0.0024 | 16 | 1240 |
+
+Every row of the specification is met at both crossings. The project row spo_stderr (at most
+5 ps) is missed on the ss_cold die at 1.98 V, where the offset's standard error over the 40
+cycles is 5.7 ps. Its phase moves 25.6 ps rms from one cycle to the next, against 20.0 ps at
+ss_cold, 1.62 V in the last CI run, so the tail's mean is less well pinned there. The offset
+itself lies within one and a half standard errors of the tight run above (+13.3 ± 3.6 ps). The
+make target stops with an error because signoff sim reports that missed row. The row is judged
+in CI at the three locked corners only, and no change was made for this crossing.

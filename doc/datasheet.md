@@ -16,8 +16,9 @@ A lock detector in the phase detector raises a lock flag after 32 quiet referenc
 starts the trim search and tells the microcontroller when the clock may be used, and it falls when
 a cycle slips or the reference stops. An enable pin powers the whole IP down.
 
-The pump core (cp_core, with its DAC and replica buffer) is drawn in Magic and its extraction is
-simulated in every bench. The other blocks are simulated as schematics. Unless a row says
+The pump core (cp_core, with its DAC and replica buffer), the VCO and the comparator are drawn in
+Magic, and their extractions are simulated in every bench. The PFD, the divider and the loop
+filter are simulated as schematics. Unless a row says
 otherwise, every figure below comes from the CI run of commit 7d18b85.
 
 ## Block diagram
@@ -261,10 +262,20 @@ only, open loop, the note on the jitter check).
 
 ### Layout
 
+Each drawn block is one Magic script from the kit's device generators, with its own wires. DRC
+(KLayout and Magic), LVS and the capacitance extraction pass for each in its own configuration.
+
+| Block | Size (um) | Area (um²) | Matching |
+|---|---|---|---|
+| cp_core | | 42,029 | common-centroid array of 1 um fingers for the up source, PMOS reference and DAC, mirror-symmetric NMOS mirrors, dummies and guard rings |
+| vco | 41.6 × 61.0 | 2,536 | ring folded (stages 1 2 3 over 5 4), a dummy buffer input on r1 to r4, header and footer rows with dummies, resistors with dummy segments |
+| comparator | 16.9 × 51.0 | 861 | input pair as a common-centroid quad with dummies, everything mirror-symmetric about one axis, equal inp and inn wires |
+
 ![cp_core layout](cp_core_layout.png)
 
-cp_core as drawn in Magic from the kit's device generators, 42,029 um² (see the note on the
-cp_core layout).
+![VCO layout](vco_layout.png)
+
+![comparator layout](comparator_layout.png)
 
 ## Open items
 
@@ -280,4 +291,4 @@ cp_core layout).
   balanced.
 - At ff_hot the transistors' ripple at code 0 lies above the model's at 24 to 60 MHz (2.36 against
   0.97 uV at 60 MHz). No row judges the harmonics above 12 MHz.
-- The VCO, comparator, PFD, divider and filter are schematics with estimated wire loads.
+- The PFD, divider and filter are schematics with estimated wire loads.

@@ -29,7 +29,7 @@ control input held at V96 on the loop filter.
 |---|---|
 | quiet | none |
 | ring | every MOSFET of the five stages |
-| bias | every device of the bias network (xmi, xrdeg, xmpd, xrbleed, xmpn, xmnd in the recorded runs; the power-down switches and clamps added since are taken by the same rule, and the check has not been run again with them) |
+| bias | every device of the bias network: xmi, xrdeg, xmpd, xrbleed, xmpn and xmnd, and in the run on the drawn VCO also the power-down switches and clamps and the resistors' series segments, taken by the same rule |
 | all | both sets |
 
 Every source is ngspice's `trrandom` with a Gaussian value held for 50 ps, so its one-sided
@@ -49,8 +49,23 @@ error and is taken out in quadrature. Each seed's figure then carries a standard
 
 ## Results
 
-Run of `make jitter-check` at tt on the schematic VCO, 1674 CPU-s in all (about 510 s for
-each seeded deck, 59 s for the tighter ISF run).
+The check was last run on the drawn VCO (its merged extraction), commit 6e6722b, in 1582 CPU-s.
+The ring's devices are found there by their nets, since the extraction numbers them.
+
+| Noise in | Estimate (ps) | Transient, seeds 11 / 12 / 13 (ps) | Transient pooled (ps) | Standard error (ps) | Estimate against transient |
+|---|---|---|---|---|---|
+| ring | 6.77 | 6.65 / 7.81 / 7.62 | 7.38 | 0.21 | −8.3 % |
+| bias network | 7.65 | 7.49 / 7.80 / 7.79 | 7.69 | 0.22 | −0.5 % |
+| both | 10.22 | 10.37 / 11.08 / 10.02 | 10.50 | 0.30 | −2.7 % |
+
+The quiet copy's period spread is 0.28 ps. The whole estimate lies within one standard error of
+the transient. The ring's part reads 8.3 % low, 2.9 standard errors, where the schematic read
+6.1 % low, and its spread over the seeds (1.16 ps) is again wider than the standard error
+implies. The ISF copies at half the step limit and a tenth of the relative tolerance moved the
+ring's part by 0.23 %, Γ_rms by 0.34 % and the sensitivities of ni and nb by 0.13 and 0.22 %.
+
+The earlier run, of the schematic VCO before its power-down devices, took 1674 CPU-s (about
+510 s for each seeded deck, 59 s for the tighter ISF run).
 
 | Noise in | Estimate (ps) | Transient, seeds 11 / 12 / 13 (ps) | Transient pooled (ps) | Standard error (ps) | Estimate against transient |
 |---|---|---|---|---|---|
@@ -87,4 +102,5 @@ It does not cover the following.
   gives at each point of the cycle the estimate's ring part is 6.48 ps, against 6.68 ps with
   the tables.
 - The noise of the pump, filter, reference, divider and output buffer is in neither side.
-- The VCO is the schematic, and only tt was run.
+- Only tt was run. In the run on the drawn VCO, stage 1 still stands for all five stages, whose
+  extracted loads differ by up to 8.5 %.

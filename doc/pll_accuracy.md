@@ -231,3 +231,28 @@ The bench costs 33 to 36 CPU-minutes a corner at these options, so it is still o
 these runs, and identical proxy work varied by a third, so a quiet machine may read lower. A
 shorter SETTLE (see Timeline) would save about 8 % more. Nothing else that we measured cuts the
 work without raising the phase step above 43 ps at some corner.
+
+## Cost of the drawn VCO and comparator
+
+Each drawn block adds its extracted capacitors to the whole loop. We ran the pll deck that
+signoff wrote at tt for commit a26ff07 (cp_core extracted, the VCO and the comparator as
+schematics with their wire loads), cut to 4 us, four times side by side with ngspice directly:
+as written, with the comparator's merged extraction of commit 6e6722b in place of its
+schematic, with the VCO's, and with both. Each extraction therefore also carries its block's
+changes of this step (the VCO's dummy loads and two-finger ring devices, the comparator's larger
+input pair). The
+decks are edited copies in the build folder and are not kept in the repository. The CPU time
+depends on what else shares the machine, so the solver's iterations are the measure.
+
+| Netlist | Transient iterations | Time points | CPU (s), machine shared |
+|---|---|---|---|
+| cp_core extracted, the rest schematics | 201,189 | 48,172 | 351 |
+| and the comparator extracted | 201,256 | 48,170 | 356 |
+| and the VCO extracted (comparator schematic) | 204,092 | 47,421 | 353 |
+| cp_core, VCO and comparator extracted | 204,023 | 47,393 | 367 |
+
+The VCO's extraction adds 1.4 % of iterations and the comparator's none. In an earlier set of
+the same runs on a quieter machine the CPU time went from 334 s to 353 s with the VCO and 349 s
+with both (+4 to +6 %), and the comparator alone from 338 s to 345 s in a pair run together.
+Each extracted capacitor also adds to every iteration's work, so we count on about 5 % more CPU
+for the pll bench.

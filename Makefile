@@ -35,7 +35,7 @@ DRAWN := cp_core comparator vco
 layout: $(DRAWN:%=layout-%)
 
 # Magic exits 0 even when its script fails, so the GDS is checked instead
-layout-%: layout/%.tcl
+layout-%: layout/%.tcl layout/common.tcl
 	mkdir -p $(BUILD)
 	rm -f $(BUILD)/gds/$*.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null > $(BUILD)/layout_$*.log 2>&1 || true

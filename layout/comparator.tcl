@@ -66,29 +66,9 @@ set margin 100
 set gap 80
 
 # START CLEAN
-set schematic [file normalize ip/comparator.sp]
-file mkdir build/mag/comparator build/gds
-foreach old [glob -nocomplain build/mag/comparator/*.mag] { file delete $old }
-cd build/mag/comparator
+source [file join [file dirname [info script]] common.tcl]
 # Every coordinate below is in Magic internal units of 5 nm
-units internal
-load comparator
-set device_cells {}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
-    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
-}
+open_block comparator
 
 # metal1 pad with a via1 on it
 proc pad1 {x y} {
@@ -107,104 +87,26 @@ proc pin {x y} {
     rect m1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
 }
 
-# Tap strip along x or y, ptap for n and ntap for p
-proc tap {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} { set contact psc; set diffusion psd } else { set contact nsc; set diffusion nsd }
-    if {$x1 - $x0 > $y1 - $y0} {
-        set ym [expr {($y0 + $y1) / 2}]
-        rect $diffusion $x0 [expr {$ym - 41}] $x1 [expr {$ym + 41}]
-        rect li [expr {$x0 + 8}] [expr {$ym - 17}] [expr {$x1 - 8}] [expr {$ym + 17}]
-        rect $contact [expr {$x0 + 24}] [expr {$ym - 17}] [expr {$x1 - 24}] [expr {$ym + 17}]
-        rect mcon [expr {$x0 + 24}] [expr {$ym - 17}] [expr {$x1 - 24}] [expr {$ym + 17}]
-        rect m1 [expr {$x0 + 12}] [expr {$ym - 23}] [expr {$x1 - 12}] [expr {$ym + 23}]
-    } else {
-        set xm [expr {($x0 + $x1) / 2}]
-        rect $diffusion [expr {$xm - 41}] $y0 [expr {$xm + 41}] $y1
-        rect li [expr {$xm - 17}] [expr {$y0 + 8}] [expr {$xm + 17}] [expr {$y1 - 8}]
-        rect $contact [expr {$xm - 17}] [expr {$y0 + 24}] [expr {$xm + 17}] [expr {$y1 - 24}]
-        rect mcon [expr {$xm - 17}] [expr {$y0 + 24}] [expr {$xm + 17}] [expr {$y1 - 24}]
-        rect m1 [expr {$xm - 23}] [expr {$y0 + 12}] [expr {$xm + 23}] [expr {$y1 - 12}]
-    }
-}
-
-proc ring {kind x0 y0 x1 y1} {
-    tap $kind $x0 $y0 $x1 [expr {$y0 + 82}]
-    tap $kind $x0 [expr {$y1 - 82}] $x1 $y1
-    tap $kind $x0 $y0 [expr {$x0 + 82}] $y1
-    tap $kind [expr {$x1 - 82}] $y0 $x1 $y1
-}
-
 # Bounding box, source/drain contacts and gate contacts of a generated cell, from its own paint
 proc read_cell {cell} {
-    set layers {}
-    set channel [open $cell.mag]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend layers $layer [list $x0 $y0 $x1 $y1]
-        }
-    }
-    close $channel
-    set low 1e9; set high -1e9; set left 1e9; set right -1e9
-    dict for {layer boxes} $layers {
-        if {$layer eq "checkpaint"} continue
-        foreach b $boxes {
-            lassign $b x0 y0 x1 y1
-            set left [expr {min($left, $x0)}]; set right [expr {max($right, $x1)}]
-            set low [expr {min($low, $y0)}]; set high [expr {max($high, $y1)}]
-        }
-    }
-    set diffc {}
-    foreach layer {ndiffc pdiffc} { if {[dict exists $layers $layer]} { lappend diffc {*}[dict get $layers $layer] } }
-    set sd {}; set gates {}
-    foreach b [dict get $layers viali] {
-        lassign $b x0 y0 x1 y1
-        set term [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
-        if {$b in $diffc} { lappend sd $term } else { lappend gates $term }
-    }
+    set layers [read_layers $cell]
+    lassign [terminal_contacts $layers] sd gates
     foreach term $gates { if {[lindex $term 1] > 0} { error "$cell has a gate contact above its channel" } }
-    return [list $left $low $right $high [lsort -integer -index 0 $sd] [lsort -integer -index 0 $gates]]
+    return [list {*}[paint_bbox $layers] $sd $gates]
 }
 
-# Each generator cell is made once, away from the layout, and placed by getcell
-proc generate {model w l nf} {
-    global device_cells cell_info
-    set key "$model $w $l $nf"
-    if {![info exists cell_info($key)]} {
-        box values -400000 -400000 -400000 -400000
-        magic::gencell sky130::$model scratch w $w l $l nf $nf guard 0 topc 0 botc 1
-        set cell [instance list celldef scratch]
-        select cell scratch
-        delete
-        writeall force $cell
-        lappend device_cells $cell
-        set cell_info($key) [list $cell {*}[read_cell $cell]]
-    }
-    return $cell_info($key)
+proc device_cell {model w l nf} {
+    return [generate "$model $w $l $nf" $model w $w l $l nf $nf guard 0 topc 0 botc 1]
 }
 
 # SIZES FROM THE SCHEMATIC
-set channel [open $schematic]
-set lines [split [string map {"\n+" " "} [read $channel]] \n]
-close $channel
-foreach line $lines {
-    set line [lindex [split $line \$] 0]
+foreach line [netlist_lines $schematic] {
     if {![regexp -nocase {^\s*(x\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet\S*)(.*)$} $line -> name model rest]} continue
-    set size [dict create nf 1]
-    foreach field $rest {
-        lassign [split $field =] key value
-        dict set size [string tolower $key] $value
-    }
+    set size [fields $rest]
     set schematic_size($name) [list $model [dict get $size w] [dict get $size l]]
 }
-foreach {name d g s} $wiring {
-    if {![info exists schematic_size($name)]} { error "$name is wired here but not in $schematic" }
-    set device($name) [list {*}$schematic_size($name) $d $g $s]
-    set parts_placed($name) 0
-}
-foreach name [array names schematic_size] {
-    if {![info exists device($name)]} { error "$name is in $schematic but not wired here" }
-}
+wire_devices $wiring
+foreach name [array names device] { set parts_placed($name) 0 }
 
 # Each quad dummy is one finger of the input devices
 lassign $schematic_size(xin_p) model w l
@@ -216,13 +118,13 @@ proc part {name mirrored} {
     global device drawn dummy parts_placed
     if {$name eq "dummy"} {
         lassign $dummy model w l nf
-        return [list {*}[generate $model $w $l $nf] vss vss vss 0]
+        return [list {*}[device_cell $model $w $l $nf] vss vss vss 0]
     }
     lassign $device($name) model w l d g s
     lassign $drawn($name) parts nf
     incr parts_placed($name)
     set finger [format %g [expr {$w / double($parts * $nf)}]]
-    return [list {*}[generate $model $finger $l $nf] $d $g $s $mirrored]
+    return [list {*}[device_cell $model $finger $l $nf] $d $g $s $mirrored]
 }
 
 # PLACE AND WIRE THE ROWS
@@ -484,7 +386,4 @@ foreach {net x y layer} [list \
 }
 
 # SAVE
-select clear
-writeall force comparator {*}$device_cells
-gds write ../../gds/comparator.gds
-quit -noprompt
+save_block comparator

@@ -141,118 +141,15 @@ set column_pitch 160  ;# metal3 columns 0.38 um wide
 set device_gap 80
 set channel_margin 100
 
-array set model_name {
-    nfet sky130_fd_pr__nfet_01v8
-    pfet sky130_fd_pr__pfet_01v8
-    nlvt sky130_fd_pr__nfet_01v8_lvt
-    plvt sky130_fd_pr__pfet_01v8_lvt
-}
-
 # START CLEAN
-# Old views go first, because load would read a stale cp_core.mag
-set schematic [file normalize ip/cp_core.sp]
-file mkdir build/mag/cp_core build/gds
-foreach old [glob -nocomplain build/mag/cp_core/*.mag] { file delete $old }
-cd build/mag/cp_core
+source [file join [file dirname [info script]] common.tcl]
 # Every coordinate below is in Magic internal units of 5 nm
-units internal
-load cp_core
-set device_cells {}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
-    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    rect m4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
-    rect m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
-}
-
-# Tap strip along x or y for a row of kind n (ptap) or p (ntap), after sky130::subconn_draw
-proc tap {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} { set contact psc; set diffusion psd } else { set contact nsc; set diffusion nsd }
-    if {$x1 - $x0 > $y1 - $y0} {
-        set ym [expr {($y0 + $y1) / 2}]
-        rect $diffusion $x0 [expr {$ym - 41}] $x1 [expr {$ym + 41}]
-        rect li [expr {$x0 + 8}] [expr {$ym - 17}] [expr {$x1 - 8}] [expr {$ym + 17}]
-        rect $contact [expr {$x0 + 24}] [expr {$ym - 17}] [expr {$x1 - 24}] [expr {$ym + 17}]
-        rect mcon [expr {$x0 + 24}] [expr {$ym - 17}] [expr {$x1 - 24}] [expr {$ym + 17}]
-        rect m1 [expr {$x0 + 12}] [expr {$ym - 23}] [expr {$x1 - 12}] [expr {$ym + 23}]
-    } else {
-        set xm [expr {($x0 + $x1) / 2}]
-        rect $diffusion [expr {$xm - 41}] $y0 [expr {$xm + 41}] $y1
-        rect li [expr {$xm - 17}] [expr {$y0 + 8}] [expr {$xm + 17}] [expr {$y1 - 8}]
-        rect $contact [expr {$xm - 17}] [expr {$y0 + 24}] [expr {$xm + 17}] [expr {$y1 - 24}]
-        rect mcon [expr {$xm - 17}] [expr {$y0 + 24}] [expr {$xm + 17}] [expr {$y1 - 24}]
-        rect m1 [expr {$xm - 23}] [expr {$y0 + 12}] [expr {$xm + 23}] [expr {$y1 - 12}]
-    }
-}
-
-proc ring {kind x0 y0 x1 y1} {
-    tap $kind $x0 $y0 $x1 [expr {$y0 + 82}]
-    tap $kind $x0 [expr {$y1 - 82}] $x1 $y1
-    tap $kind $x0 $y0 [expr {$x0 + 82}] $y1
-    tap $kind [expr {$x1 - 82}] $y0 $x1 $y1
-}
+open_block cp_core
 
 # Terminal contacts from the generated cell's own paint
 proc read_cell {cell} {
-    set layers {}
-    set channel [open $cell.mag]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend layers $layer [list $x0 $y0 $x1 $y1]
-        }
-    }
-    close $channel
-    set bx0 1e9; set by0 1e9; set bx1 -1e9; set by1 -1e9
-    dict for {layer boxes} $layers {
-        if {$layer eq "checkpaint"} continue
-        foreach b $boxes {
-            lassign $b x0 y0 x1 y1
-            set bx0 [expr {min($bx0, $x0)}]; set by0 [expr {min($by0, $y0)}]
-            set bx1 [expr {max($bx1, $x1)}]; set by1 [expr {max($by1, $y1)}]
-        }
-    }
-    foreach layer {ndiffc pdiffc viali} { if {![dict exists $layers $layer]} { dict set layers $layer {} } }
-    set diffc [concat [dict get $layers ndiffc] [dict get $layers pdiffc]]
-    set sd {}
-    set gates {}
-    foreach b [dict get $layers viali] {
-        lassign $b x0 y0 x1 y1
-        set term [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
-        if {[lsearch -exact $diffc $b] >= 0} { lappend sd $term } else { lappend gates $term }
-    }
-    return [list [list $bx0 $by0 $bx1 $by1] [lsort -integer -index 0 $sd] [lsort -integer -index 0 $gates]]
-}
-
-# Each generator cell is made once, away from the layout, and then placed by getcell
-proc generate {key generator args} {
-    global device_cells cell_info
-    if {![info exists cell_info($key)]} {
-        box values -400000 -400000 -400000 -400000
-        magic::gencell sky130::$generator scratch {*}$args
-        set cell [instance list celldef scratch]
-        select cell scratch
-        delete
-        writeall force $cell
-        lappend device_cells $cell
-        set cell_info($key) [list $cell {*}[read_cell $cell]]
-    }
-    return $cell_info($key)
+    set layers [read_layers $cell]
+    return [list [paint_bbox $layers] {*}[terminal_contacts $layers]]
 }
 
 proc device_cell {model w l nf} {
@@ -261,43 +158,16 @@ proc device_cell {model w l nf} {
 }
 
 # SIZES FROM THE SCHEMATIC
-array set model_kind {
-    sky130_fd_pr__nfet_01v8     nfet
-    sky130_fd_pr__pfet_01v8     pfet
-    sky130_fd_pr__nfet_01v8_lvt nlvt
-    sky130_fd_pr__pfet_01v8_lvt plvt
-}
-set channel [open $schematic]
-set lines [split [string map {"\n+" " "} [read $channel]] \n]
-close $channel
-foreach line $lines {
-    set line [lindex [split $line \$] 0]
+foreach line [netlist_lines $schematic] {
     if {[regexp -nocase {^\s*(xc\S+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1(.*)$} $line -> name rest]} {
-        set size [dict create m 1]
-        foreach field $rest {
-            lassign [split $field =] key value
-            dict set size [string tolower $key] $value
-        }
+        set size [fields $rest {m 1}]
         set capacitor_size($name) [list [dict get $size w] [dict get $size l] [dict get $size m]]
         continue
     }
     if {![regexp -nocase {^\s*(xm\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)(.*)$} $line -> name model rest]} continue
-    if {![info exists model_kind($model)]} { error "$name: no drawn kind for $model" }
-    set size [dict create nf 1]
-    foreach field $rest {
-        lassign [split $field =] key value
-        dict set size [string tolower $key] $value
-    }
-    set schematic_size($name) [list $model_kind($model) [dict get $size w] [dict get $size l] [dict get $size nf]]
+    set schematic_size($name) [fet_size $name $model $rest]
 }
-foreach {name d g s} $wiring {
-    if {![info exists schematic_size($name)]} { error "$name is wired here but not in $schematic" }
-    lassign $schematic_size($name) model w l nf
-    set device($name) [list $model $w $l $nf $d $g $s]
-}
-foreach name [array names schematic_size] {
-    if {![info exists device($name)]} { error "$name is in $schematic but not wired here" }
-}
+wire_devices $wiring
 
 # One finger record per array slot, common centroid by point symmetry
 proc array_rows {names nrows dummy} {
@@ -656,16 +526,7 @@ foreach net $column_nets {
 }
 
 # PORTS
-set index 1
-foreach net $ports {
-    box values $column($net) $label_y($net) $column($net) $label_y($net)
-    label $net c metal3
-    port make $index
-    incr index
-}
+label_columns $ports
 
 # SAVE
-select clear
-writeall force cp_core {*}$device_cells
-gds write ../../gds/cp_core.gds
-quit -noprompt
+save_block cp_core

@@ -49,51 +49,21 @@ set track_pitch 120
 set column_pitch 160
 set device_gap 80
 
-array set model_name {
-    nfet sky130_fd_pr__nfet_01v8
-    pfet sky130_fd_pr__pfet_01v8
-    nlvt sky130_fd_pr__nfet_01v8_lvt
-    plvt sky130_fd_pr__pfet_01v8_lvt
-}
-
 # START CLEAN
-# Old views go first, because load would read a stale vco.mag
-set schematic [file normalize ip/vco.sp]
-file mkdir build/mag/vco build/gds
-foreach old [glob -nocomplain build/mag/vco/*.mag] { file delete $old }
-cd build/mag/vco
+source [file join [file dirname [info script]] common.tcl]
 # Every coordinate below is in Magic internal units of 5 nm
-units internal
-load vco
-set device_cells {}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
+open_block vco
 
 # The metal pads give the 0.085 um enclosure on both sides in x and on the upper side
-proc via1 {x y} {
+proc padded_via1 {x y} {
     rect m1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 32}]
     rect m2 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 32}]
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
-    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    rect m4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
-    rect m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+    via1 $x $y
 }
 
 # metal1 to metal4 at one point, padded to the metal3 and metal4 minimum areas
 proc stack {x y} {
-    via1 $x $y
+    padded_via1 $x $y
     via2 $x $y
     via3 $x $y
     rect m3 [expr {$x - 42}] [expr {$y - 60}] [expr {$x + 42}] [expr {$y + 60}]
@@ -110,39 +80,11 @@ proc hline {layer y x0 x1 {half 26}} {
     rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
-# Tap strip along x or y for kind n (ptap) or p (ntap), after sky130::subconn_draw
-proc tap {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} { set contact psc; set diffusion psd } else { set contact nsc; set diffusion nsd }
-    if {$x1 - $x0 > $y1 - $y0} {
-        set ym [expr {($y0 + $y1) / 2}]
-        rect $diffusion $x0 [expr {$ym - 41}] $x1 [expr {$ym + 41}]
-        rect li [expr {$x0 + 8}] [expr {$ym - 17}] [expr {$x1 - 8}] [expr {$ym + 17}]
-        rect $contact [expr {$x0 + 24}] [expr {$ym - 17}] [expr {$x1 - 24}] [expr {$ym + 17}]
-        rect mcon [expr {$x0 + 24}] [expr {$ym - 17}] [expr {$x1 - 24}] [expr {$ym + 17}]
-        rect m1 [expr {$x0 + 12}] [expr {$ym - 23}] [expr {$x1 - 12}] [expr {$ym + 23}]
-    } else {
-        set xm [expr {($x0 + $x1) / 2}]
-        rect $diffusion [expr {$xm - 41}] $y0 [expr {$xm + 41}] $y1
-        rect li [expr {$xm - 17}] [expr {$y0 + 8}] [expr {$xm + 17}] [expr {$y1 - 8}]
-        rect $contact [expr {$xm - 17}] [expr {$y0 + 24}] [expr {$xm + 17}] [expr {$y1 - 24}]
-        rect mcon [expr {$xm - 17}] [expr {$y0 + 24}] [expr {$xm + 17}] [expr {$y1 - 24}]
-        rect m1 [expr {$xm - 23}] [expr {$y0 + 12}] [expr {$xm + 23}] [expr {$y1 - 12}]
-    }
-}
-
 # Contacts from the generated cell's own paint: each diffusion strip's metal1 and each
 # gate pad as {x y0 y1}, left to right, the diffusion's y extent, and a resistor's end
 # contacts and guard-ring contacts
 proc read_cell {cell} {
-    set layers {}
-    set channel [open $cell.mag]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            dict lappend layers $layer [list $x0 $y0 $x1 $y1]
-        }
-    }
-    close $channel
+    set layers [read_layers $cell]
     set strips {}
     set gate_y0 1e9; set gate_y1 -1e9
     dict for {layer boxes} $layers {
@@ -180,60 +122,17 @@ proc read_cell {cell} {
     return [list [lsort -integer -index 0 $sd_list] [lsort -integer -index 0 $pads] [list $gate_y0 $gate_y1] $contacts $ring]
 }
 
-# Each generator cell is made once, away from the layout, and then placed by getcell
-proc generate {key generator args} {
-    global device_cells cell_info
-    if {![info exists cell_info($key)]} {
-        box values -400000 -400000 -400000 -400000
-        magic::gencell sky130::$generator scratch {*}$args
-        set cell [instance list celldef scratch]
-        select cell scratch
-        delete
-        writeall force $cell
-        lappend device_cells $cell
-        set cell_info($key) [list $cell {*}[read_cell $cell]]
-    }
-    return $cell_info($key)
-}
-
 # SIZES FROM THE SCHEMATIC
-array set model_kind {
-    sky130_fd_pr__nfet_01v8     nfet
-    sky130_fd_pr__pfet_01v8     pfet
-    sky130_fd_pr__nfet_01v8_lvt nlvt
-    sky130_fd_pr__pfet_01v8_lvt plvt
-}
-set channel [open $schematic]
-set lines [split [string map {"\n+" " "} [read $channel]] \n]
-close $channel
-foreach line $lines {
-    set line [lindex [split $line \$] 0]
+foreach line [netlist_lines $schematic] {
     if {[regexp -nocase {^\s*(xr\S+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po(.*)$} $line -> name rest]} {
-        set size [dict create]
-        foreach field $rest {
-            lassign [split $field =] key value
-            dict set size [string tolower $key] $value
-        }
+        set size [fields $rest]
         set resistor_size($name) [list [dict get $size w] [dict get $size l]]
         continue
     }
     if {![regexp -nocase {^\s*(xm\S+|xp\S+|xn\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)(.*)$} $line -> name model rest]} continue
-    if {![info exists model_kind($model)]} { error "$name: no drawn kind for $model" }
-    set size [dict create nf 1]
-    foreach field $rest {
-        lassign [split $field =] key value
-        dict set size [string tolower $key] $value
-    }
-    set schematic_size($name) [list $model_kind($model) [dict get $size w] [dict get $size l] [dict get $size nf]]
+    set schematic_size($name) [fet_size $name $model $rest]
 }
-foreach {name d g s} $wiring {
-    if {![info exists schematic_size($name)]} { error "$name is wired here but not in $schematic" }
-    lassign $schematic_size($name) model w l nf
-    set device($name) [list $model $w $l $nf $d $g $s]
-}
-foreach name [array names schematic_size] {
-    if {![info exists device($name)]} { error "$name is in $schematic but not wired here" }
-}
+wire_devices $wiring
 foreach {name a b} $resistors {
     if {![info exists resistor_size($name)]} { error "$name is drawn here but not in $schematic" }
 }
@@ -440,12 +339,12 @@ proc stage {k} {
         bridge xni$k bottom
         gate_contact $zx $track_b
         vline poly $zx $py $n_edge 15
-        via1 $zx $track_b
+        padded_via1 $zx $track_b
     } else {
         set ny [bridge xni$k $npads]
         gate_contact $zx $track
         vline poly $zx $py $ny 15
-        via1 $zx $track
+        padded_via1 $zx $track
     }
 
     # Output: metal1 from drain to drain through the channel, beside the input
@@ -456,7 +355,7 @@ proc stage {k} {
         rect m1 [expr {min($x, $ox) - 23}] [expr {$y - 26}] [expr {max($x, $ox) + 23}] [expr {$y + 26}]
     }
     vline m1 $ox $py $ny 14
-    via1 $ox $track
+    padded_via1 $ox $track
 }
 
 # A load beside its stage; returns its NMOS source contact
@@ -476,16 +375,16 @@ proc load {k name_p name_n row side} {
     set ny [expr {$dir > 0 ? $n_edge + 20 : $n_edge - 20}]
     vline poly $x $py $ny 15
     gate_contact $x $track
-    via1 $x $track
+    padded_via1 $x $track
 
     # Output: both drains onto a metal3 column through the channel
     lassign [lindex $term($name_p,d) 0] dx dy0 dy1
     set py [expr {$dir > 0 ? $dy0 + 40 : $dy1 - 40}]
     lassign [lindex $term($name_n,d) 0] dx ny0 ny1
     set ny [expr {($ny0 + $ny1) / 2}]
-    via1 $dx $py
+    padded_via1 $dx $py
     via2 $dx $py
-    via1 $dx $ny
+    padded_via1 $dx $ny
     via2 $dx $ny
     vline m3 $dx $py $ny 30
 
@@ -542,7 +441,7 @@ hline m2 $track_b [expr {$sx(5) + $input_offset}] [expr {$sx(4) - $output_offset
 hline m2 $track_b [expr {$sx(1) - $input_offset}] [expr {$sx(5) - $output_offset}] 14
 # r3 leaves its drain column at the NMOS drain, clear of stage 3's gate via
 set r3_top [expr {$n_top - 40}]
-via1 $r3_turn $r3_top
+padded_via1 $r3_turn $r3_top
 via2 $r3_turn $r3_top
 via2 $r3_turn $track_b
 vline m3 $r3_turn $r3_top $track_b 30
@@ -554,9 +453,9 @@ set off_x [expr {$sx(1) - $input_offset - 44}]
 place xmoff_r5 $off_x [expr {$p_row_b - 84}] bottom right
 lassign [lindex $term(xmoff_r5,d) 0] dx dy0 dy1
 vline m1 $dx $track_b $dy0
-via1 $dx $track_b
+padded_via1 $dx $track_b
 lassign [lindex $term(xmoff_r5,s) 0] x y0 y1
-via1 $x [expr {($y0 + $y1) / 2}]
+padded_via1 $x [expr {($y0 + $y1) / 2}]
 pin chf vdd m2 $x [expr {($y0 + $y1) / 2}]
 lassign [lindex $term(xmoff_r5,g) 0] x y0 y1
 pin chf en m1 $x [list $y0 $y1]
@@ -586,7 +485,7 @@ set header_pins {}
 foreach k {1 2 3 4 5} {
     set y [expr {$k <= 3 ? $p_row_a + 750 : $p_row_b - 750}]
     set xs [lmap c $term(xpi$k,s) {lindex $c 0}]
-    foreach x $xs { via1 $x $y }
+    foreach x $xs { padded_via1 $x $y }
     hline m2 $y [lindex $xs 0] [lindex $xs end] 32
     if {$k <= 3} {
         via2 [lindex $xs end] $y
@@ -768,7 +667,7 @@ dict for {name info} $channels {
                 lassign $y y0 y1
                 set yc [expr {($y0 + $y1) / 2}]
                 vline m1 $x $yc $ty
-                via1 $x $ty
+                padded_via1 $x $ty
             }
             m2 { vline m2 $x $y $ty }
             m3 { via2 $x $ty }
@@ -811,7 +710,7 @@ foreach item $taps {
     set vx [expr {$column($net) - 100}]
     rect m1 [expr {$x1 - 40}] [expr {$ty - 23}] [expr {$vx + 40}] [expr {$ty + 23}]
     rect m1 [expr {$vx - 40}] [expr {$ty - 26}] [expr {$vx + 40}] [expr {$ty + 26}]
-    via1 $vx $ty
+    padded_via1 $vx $ty
     rect m2 [expr {$vx - 40}] [expr {$ty - 26}] [expr {$column($net) + 40}] [expr {$ty + 26}]
     via2 $column($net) $ty
     lappend points($net) $ty
@@ -872,16 +771,7 @@ rect nwell $well_left [expr {$b_bottom - 100}] $well_right [expr {$p_row_b + 100
 rect nwell 0 $p_well_bottom [expr {$mp_right + 200}] [expr {$mp_base + 60}]
 
 # PORTS
-set index 1
-foreach net $ports {
-    box values $column($net) $label_y($net) $column($net) $label_y($net)
-    label $net c metal3
-    port make $index
-    incr index
-}
+label_columns $ports
 
 # SAVE
-select clear
-writeall force vco {*}$device_cells
-gds write ../../gds/vco.gds
-quit -noprompt
+save_block vco

@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from block_runs import cpu_seconds  # noqa: E402
+
 RING = ("r1", "r2", "r3", "r4", "r5")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?f?$", re.I)
@@ -88,6 +91,7 @@ def main():
     text = Path(netlist).read_text()
     for name, amount in figures(node_capacitance(subcircuit(text, "vco"))).items():
         print(f"{name} = {amount:.4f}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
 
 
 if __name__ == "__main__":

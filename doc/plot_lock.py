@@ -29,7 +29,7 @@ def draw(argv=None):
     args = parser.parse_args(argv)
     out = args.out or str(plot_run.ROOT / "doc" / f"lock_{args.corner}.png")
     folder = plot_run.spec_folder(args.run) / "pll" / args.corner
-    source = plot_run.cell_source(args.run, "cp_core")
+    source = plot_run.cells_source(args.run, ["cp_core", "vco", "comparator"])
     vdd = supply(plot_run.need(folder / "run.sp"))
 
     try:

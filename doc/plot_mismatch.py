@@ -55,7 +55,7 @@ def draw(argv=None):
     parser.add_argument("--vcal", default="0.85", help="held control voltage of the trim (default 0.85)")
     args = parser.parse_args(argv)
     folder = plot_run.spec_folder(args.run) / "cal"
-    source = plot_run.cell_source(args.run, "cp_core")
+    source = plot_run.cells_source(args.run, ["cp_core", "comparator"])
 
     # READ EVERY SEED
     runs = {}

@@ -39,6 +39,14 @@ def cell_source(run, cell):
     raise RunError(f"{netlists} holds no {cell} netlist, so the plot cannot say what was simulated")
 
 
+def cells_source(run, cells):
+    """How the run simulated several cells, extracted ones first: 'extracted a, b; c schematic'."""
+    sources = [cell_source(run, cell) for cell in cells]
+    extracted = [source.removeprefix("extracted ") for source in sources if source.startswith("extracted ")]
+    schematic = [source for source in sources if not source.startswith("extracted ")]
+    return "; ".join(([f"extracted {', '.join(extracted)}"] if extracted else []) + schematic)
+
+
 def need(path):
     path = Path(path)
     if not path.is_file():

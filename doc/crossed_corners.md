@@ -144,8 +144,8 @@ after ready. Each run's `run.sp` reads `.param vdd=1.98` or `.param vdd=1.62`.
 
 Every row of the specification is met at both crossings. The project row spo_stderr (at most
 5 ps) is missed on the ss_cold die at 1.98 V, where the offset's standard error over the 40
-cycles is 5.7 ps. Its phase moves 25.6 ps rms from one cycle to the next, against 20.0 ps at
-ss_cold, 1.62 V in the last CI run, so the tail's mean is less well pinned there. The offset
+cycles is 5.7 ps. Its phase moves 25.6 ps rms from one cycle to the next, against 17.4 ps at
+ss_cold, 1.62 V in the CI run of the same commit, so the tail's mean is less well pinned there. The offset
 itself lies within one and a half standard errors of the tight run above (+13.3 ± 3.6 ps). The
 make target stops with an error because signoff sim reports that missed row. The row is judged
 in CI at the three locked corners only, and no change was made for this crossing.

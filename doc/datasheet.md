@@ -19,7 +19,7 @@ a cycle slips or the reference stops. An enable pin powers the whole IP down.
 The pump core (cp_core, with its DAC and replica buffer), the VCO and the comparator are drawn in
 Magic, and their extractions are simulated in every bench. The PFD, the divider and the loop
 filter are simulated as schematics. Unless a row says
-otherwise, every figure below comes from the CI run of commit 7d18b85.
+otherwise, every figure below comes from the CI run of commit 6e6722b.
 
 ## Block diagram
 
@@ -73,29 +73,31 @@ comparator's offset with 16.
 
 The table holds every row of the specification as `signoff run` judged it in CI. The source
 column says what was simulated. "Loop" is the whole loop in transistors with cal_ctrl
-co-simulated, cp_core extracted and the other blocks as schematics. The model rows come from the
+co-simulated, cp_core, the VCO and the comparator extracted, and the PFD, divider and filter as
+schematics. "Extracted" means that every drawn block the bench uses is its extraction. The model rows come from the
 loop model, whose parameters the model bench measures at each corner. The logic rows come from
 RTL simulation and the flow rows from cal_ctrl's routed layout. Every row of the specification is
-met. `signoff/cp_core.toml` ends SIGNOFF PASS, and `signoff/sitclk.toml` ends SIGNOFF OPEN on two
-project rows of the model at the searched code at tt (Further figures).
+met. `signoff/cp_core.toml`, `signoff/vco.toml` and `signoff/comparator.toml` end SIGNOFF PASS,
+and `signoff/sitclk.toml` ends SIGNOFF OPEN on two project rows of the model at the searched code
+at tt (Further figures).
 
 | Parameter | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
 | lock from a discharged filter to 96 MHz ±0.05 %, over 8 reference cycles, typical | ≤ 10 | 5.67 | us | tt | loop | met |
 | the same, every corner | ≤ 10 | 6.92 | us | ss_cold | loop | met |
-| output frequency error after calibration, over 8 reference cycles | ≤ 0.05 | 0.0088 | % | ss_cold | loop | met |
-| static phase offset after calibration, magnitude | ≤ 50 | 8.9 | ps | tt | loop | met |
-| supply current, locked, bias excluded | ≤ 0.9 | 0.204 | mA | tt | loop | met |
-| control voltage for 96 MHz (V96) | 0.6 to 1.1 | 0.968 | V | ss_cold | schematic | met |
-| replica buffer phase margin as a follower, with its load | ≥ 60 | 86.5 | deg | ff_hot | extracted cp_core | met |
-| pump mismatch after calibration, control 0.6 to 1.1 V, trim held at 0.6, 0.85 or 1.1 V | ≤ 2 | 0.564 | % | ss_cold, vcal 0.85 V, seed 4 | extracted cp_core | met |
-| pump mismatch before calibration, trim at code 16 | reported | 2.56 | % | ss_cold, vcal 1.1 V, seed 1 | extracted cp_core | reported |
-| pump mismatch after calibration (stretch) | ≤ 1 | 0.564 | % | ss_cold, vcal 0.85 V, seed 4 | extracted cp_core | met in all 72 runs |
-| reference spur at 12 MHz offset | ≤ -50 | -88.5 | dBc | ss_cold | model, parameters from extracted cp_core | met |
-| reference spur (stretch) | ≤ -60 | -88.5 | dBc | ss_cold | model, parameters from extracted cp_core | met |
-| phase margin of the sampled loop, the lower of DC Icp and measured advance gains | ≥ 50 | 55.4 | deg | ss_cold | model, measured Icp, advance gains, Kvco and filter | met |
-| period jitter, rms, an estimate from .noise | ≤ 20 | 12.4 | ps | tt | model, .noise and ISF of the VCO schematic | met |
-| control ripple at 12 MHz, model against balanced transistor runs, trim at code 0 | ≤ 3 | 0.15 | dB | ss_cold | model and extracted cp_core | met |
+| output frequency error after calibration, over 8 reference cycles | ≤ 0.05 | 0.0064 | % | ss_cold | loop | met |
+| static phase offset after calibration, magnitude | ≤ 50 | 7.6 | ps | ff_hot | loop | met |
+| supply current, locked, bias excluded | ≤ 0.9 | 0.210 | mA | tt | loop | met |
+| control voltage for 96 MHz (V96) | 0.6 to 1.1 | 0.938 | V | ss_cold | extracted VCO | met |
+| replica buffer phase margin as a follower, with its load | ≥ 60 | 86.5 | deg | ff_hot | extracted | met |
+| pump mismatch after calibration, control 0.6 to 1.1 V, trim held at 0.6, 0.85 or 1.1 V | ≤ 2 | 0.481 | % | ff_hot, vcal 1.1 V, seed 1 | extracted | met |
+| pump mismatch before calibration, trim at code 16 | reported | 2.57 | % | ss_cold, vcal 0.85 V, seed 1 | extracted | reported |
+| pump mismatch after calibration (stretch) | ≤ 1 | 0.481 | % | ff_hot, vcal 1.1 V, seed 1 | extracted | met in all 72 runs |
+| reference spur at 12 MHz offset | ≤ -50 | -88.1 | dBc | ss_cold | model, parameters from extracted cp_core and VCO | met |
+| reference spur (stretch) | ≤ -60 | -88.1 | dBc | ss_cold | model, parameters from extracted cp_core and VCO | met |
+| phase margin of the sampled loop, the lower of DC Icp and measured advance gains | ≥ 50 | 54.8 | deg | ss_cold | model, measured Icp, advance gains, Kvco and filter | met |
+| period jitter, rms, an estimate from .noise | ≤ 20 | 12.7 | ps | tt | model, .noise and ISF of the extracted VCO | met |
+| control ripple at 12 MHz, model against balanced transistor runs, trim at code 0 | ≤ 3 | 0.27 | dB | ff_hot | model and extracted cp_core | met |
 | failed checks of the cal_ctrl bench and reset test | 0 | 0 | | | RTL (Verilator, Icarus) | met |
 | violations after the stock OpenROAD flow | 0 | 0 | | | routed layout of cal_ctrl | met |
 | worst slack, slow Liberty corner, 5 % derate | ≥ 0 | 0.287 | ns | ss, 100 C, 1.60 V (setup, ref to div_late) | routed layout of cal_ctrl | met |
@@ -115,38 +117,38 @@ currents come from the run of the drawn core's own configuration.
 | Parameter | Limit | Worst | Unit | Corner | Source |
 |---|---|---|---|---|---|
 | up and down pump current at 0.85 V, code 16 | 47.5 to 52.5 | 49.75 to 50.45 | uA | every corner | extracted cp_core |
-| net switching charge of the second of two pfd-driven pairs at V96, at 1.62 and 1.98 V | ≤ 1.5 (magnitude) | -0.93 | fC | tt, 1.98 V | extracted cp_core |
+| net switching charge of the second of two pfd-driven pairs at V96, at 1.62 and 1.98 V | ≤ 1.5 (magnitude) | -0.89 | fC | tt, 1.98 V | extracted |
 | up rise minus dn rise at the pump, coincident ref and div, at 1.62 and 1.98 V | ≤ 5 (magnitude) | -0.48 | ps | tt, 1.62 V | extracted cp_core |
 | pump current error 2 us after a 1 us supply ramp | ≤ 10 | 1.10 | % | ss_cold | extracted cp_core |
-| vcap - dum after each precharge, 8 seeds | ≤ 8 | 0.69 | mV | ss_cold, vcal 0.85 V | extracted cp_core |
-| change of the trimmed mismatch from -40 to 85 C at a fixed code | reported | 0.62 (1.24 LSB) | % | ss_cold | extracted cp_core |
-| comparator offset at 0.6, 0.85 and 1.1 V common mode, 16 seeds | ≤ 8 | 6.74 | mV | tt | schematic |
-| comparator decision of ±2 mV at 0.55, 0.85 and 1.15 V common mode | right, ≤ 20 | right, 8.99 | ns | ss_cold | schematic |
-| V96 at vdd 1.62 and 1.98 V | 0.6 to 1.1 | 0.733 | V | ff_hot, 1.62 V | schematic |
-| Kvco at V96 | | 190 to 209 | MHz/V | every corner | schematic |
-| ring frequency at control 0 V after a 1 us supply ramp | ≥ 10 | 29.1 | MHz | ss_cold | schematic |
-| divider divides by 8 at the VCO's top frequency | yes | yes | | every corner | schematic |
+| vcap - dum after each precharge, 8 seeds | ≤ 8 | 1.00 | mV | ss_cold, vcal 0.85 V | extracted |
+| change of the trimmed mismatch from -40 to 85 C at a fixed code | reported | 0.62 (1.23 LSB) | % | ss_cold | extracted cp_core |
+| comparator offset at 0.6, 0.85 and 1.1 V common mode, 16 seeds | ≤ 8 | 5.26 | mV | ss_cold | extracted comparator |
+| comparator decision of ±2 mV at 0.55, 0.85 and 1.15 V common mode | right, ≤ 20 | right, 9.71 | ns | ss_cold | extracted comparator |
+| V96 at vdd 1.62 and 1.98 V | 0.6 to 1.1 | 0.723 | V | ff_hot, 1.62 V | extracted VCO |
+| Kvco at V96, both supply ends | | 196 to 222 | MHz/V | every corner | extracted VCO |
+| ring frequency at control 0 V after a 1 us supply ramp | ≥ 10 | 31.0 | MHz | ss_cold | extracted VCO |
+| divider divides by 8 at the VCO's top frequency | yes | yes | | every corner | extracted VCO, schematic divider |
 | PFD reset pulse | 0.5 to 1.5 | 0.630 | ns | ff_hot | schematic |
 | lock detector's delay tau, div to div_late | 2 to 5 | 2.40 to 4.20 | ns | ff_hot, ss_cold | schematic |
 | slip only on a 10 ns lag, not on coincident edges | right | right | | every corner | schematic |
-| lock flag after the 0.05 % point | ≥ 0 | 0.96 | us | ss_cold | loop |
-| ready after en | ≤ 14 | 11.38 | us | ss_cold | loop |
+| lock flag after the 0.05 % point | ≥ 0 | 0.88 | us | ss_cold | loop |
+| ready after en | ≤ 14 | 11.30 | us | ss_cold | loop |
 | falls of lock between ready and the last reference edge | 0 | 0 | | every corner | loop |
 | fall of lock after the last reference edge, reference stopped | ≤ 3 | 1.07 | periods | ss_cold | loop |
-| standard error of the offset over the 40 cycles after ready | ≤ 5 | 3.60 | ps | ss_cold | loop |
-| supply current with en low, reference running, typical | ≤ 1 | 0.013 | uA | tt | extracted cp_core, schematic VCO |
-| supply current with en low, reference running | ≤ 5 | 1.70 | uA | ff_hot | extracted cp_core, schematic VCO |
+| standard error of the offset over the 40 cycles after ready | ≤ 5 | 2.52 | ps | ss_cold | loop |
+| supply current with en low, reference running, typical | ≤ 1 | 0.015 | uA | tt | extracted |
+| supply current with en low, reference running | ≤ 5 | 1.85 | uA | ff_hot | extracted |
 | loop filter as built: R, C1, C2 | within 20 % of 5.3 kΩ, 120 pF, 8 pF | 4.71 kΩ, 134.6 pF, 9.04 pF | | ff_hot, ss_cold, ss_cold | schematic |
-| 12 MHz ripple, model against transistors, phasor difference of codes 0 and 31 | ≤ 3 | 0.13 | dB | ss_cold | model and extracted cp_core |
-| change of the 12 MHz ripple when the remaining net charge is taken out | ≤ 0.3 | 0.34 (missed, pending) | dB | tt, searched code | extracted cp_core |
-| spur at the searched code, model against transistors | ≤ 3 | 4.30 (missed, pending) | dB | tt | model and extracted cp_core |
-| control ripple at 12 MHz at the calibrated code, model | | 0.15 to 4.45 | uV | every corner | model, parameters from extracted cp_core |
-| loop crossover, from the advance gains | | 907 to 1220 | kHz | every corner | model |
+| 12 MHz ripple, model against transistors, phasor difference of codes 0 and 31 | ≤ 3 | 0.16 | dB | ff_hot | model and extracted cp_core |
+| change of the 12 MHz ripple when the remaining net charge is taken out | ≤ 0.3 | 1.19 (missed, pending) | dB | tt, searched code | extracted cp_core |
+| spur at the searched code, model against transistors | ≤ 3 | 14.99 (missed, pending) | dB | tt | model and extracted cp_core |
+| control ripple at 12 MHz at the calibrated code, model | | 0.034 to 4.46 | uV | every corner | model, parameters from extracted cp_core and VCO |
+| loop crossover, from the advance gains | | 1056 to 1275 | kHz | every corner | model |
 
 The two missed rows judge the model at the searched code at tt, where balancing up and dn left
-only 0.24 uV of ripple and the model gives 0.146 uV (about 80 nA of mismatch). At ss_cold and
-ff_hot both are met (spur agreement 0.19 and 0.11 dB, residual correction 0.034 and 0.10 dB).
-Both stand in `signoff/pending`.
+only 0.19 uV of ripple in the transistors and the model gives 0.034 uV. At ss_cold and ff_hot both
+are met (spur agreement 0.19 and 0.15 dB, residual correction 0.12 and 0.13 dB). Both stand in
+`signoff/pending`.
 
 ## Start-up sequence
 
@@ -176,8 +178,8 @@ The pll bench at each corner, en rising at 0.1 us (times from en):
 | Corner | 0.05 % point (us) | lock and search start (us) | hold released (us) | ready (us) | lock falls after the last ref edge (periods) |
 |---|---|---|---|---|---|
 | tt | 5.67 | 6.96 | 9.46 | 10.46 | 1.06 |
-| ss_cold | 6.92 | 7.88 | 10.38 | 11.38 | 1.07 |
-| ff_hot | 4.75 | 5.96 | 8.46 | 9.46 | 1.04 |
+| ss_cold | 6.92 | 7.80 | 10.30 | 11.30 | 1.07 |
+| ff_hot | 4.42 | 5.71 | 8.21 | 9.21 | 1.04 |
 
 The search takes 30 cycles (2.5 us) and SETTLE 12 (1.0 us), so ready follows lock by 3.5 us at
 every corner.
@@ -195,7 +197,7 @@ scripts `doc/plot_*.py`. Each script prints the run files it read.
 
 ![Lock and trim search at tt](lock_tt.png)
 
-pll bench at tt, extracted cp_core, CI run of commit 7d18b85 (times in the plot from the start of
+pll bench at tt, extracted cp_core, VCO and comparator, CI run of commit 6e6722b (times in the plot from the start of
 the run). en rises at 0.1 us and the control voltage rises from zero. The loop is within 0.05 % of
 96 MHz 5.67 us later, and the lock flag rises 1.29 us after that and starts the trim search
 (shaded). The search leaves the frequency inside the band, and ready rises 10.46 us after en. The
@@ -206,29 +208,29 @@ reference edge.
 
 ![Pump mismatch against control voltage](mismatch.png)
 
-cal bench on the extracted cp_core with the trim held at 0.85 V, CI run of commit 7d18b85. The
-line is seed 1 and the band spans the 8 seeds. Before the trim, at code 16, the seeds reach
-2.51 % of Icp (ss_cold). After it the mismatch stays within 0.564 % over the range. Over all
-three trim voltages the worst after the trim is also 0.564 % (ss_cold, vcal 0.85 V, seed 4), so
-the 1 % stretch row is met in every run. Each reading ends 5 ns before the next vctrl ramp and starts
+cal bench on the extracted cp_core and comparator with the trim held at 0.85 V, CI run of commit
+6e6722b. The line is seed 1 and the band spans the 8 seeds. Before the trim, at code 16, the seeds
+reach 2.57 % of Icp (ss_cold). After it the mismatch stays within 0.368 % over the range. Over all
+three trim voltages the worst after the trim is 0.481 % (ff_hot, vcal 1.1 V, seed 1), so the 1 %
+stretch row is met in every run. Each reading ends 5 ns before the next vctrl ramp and starts
 150 ns after its step (the note on the mismatch readings).
 
 ### VCO tuning
 
 ![VCO tuning curves](vco_tuning.png)
 
-vco bench, schematic with the power-down devices, loaded by the divider and clk_out, CI run of
-commit 7d18b85. V96 lies between 0.783 and 0.968 V at the three corners, and between 0.733 and
-0.968 V with the supply at either end.
+vco bench, the drawn VCO's extraction, loaded by the divider and clk_out, CI run of commit
+6e6722b. V96 lies between 0.780 and 0.938 V at the three corners, and between 0.723 and 0.938 V
+with the supply at either end. Kvco at V96 is 196 to 222 MHz/V.
 
 ### Loop gain
 
 ![Open-loop gain of the sampled loop](loop_gain.png)
 
 Loop model, with Icp, the advance gains, Kvco and the filter measured by the model bench at each
-corner (cp_core extracted, the VCO and the filter as schematics), CI run of commit 7d18b85. The
-loop crosses over at 0.91 to 1.22 MHz with the advance gains (0.91 to 1.10 MHz with the DC Icp),
-about a twelfth of the reference, with a phase margin of 55.4 to 56.2 degrees. The
+corner (cp_core and the VCO extracted, the filter as its schematic), CI run of commit 6e6722b. The
+loop crosses over at 1.06 to 1.28 MHz with the advance gains (0.93 to 1.15 MHz with the DC Icp),
+about a tenth of the reference, with a phase margin of 54.8 to 56.1 degrees. The
 filter's pole lies 16 times above its zero, so the continuous loop's margin would peak at 61.9
 degrees. Sampling by the pump costs the rest.
 
@@ -237,28 +239,28 @@ degrees. Sampling by the pump costs the rest.
 ![Control ripple at the harmonics of 12 MHz](ripple.png)
 
 Model against transistor runs of pfd, the extracted cp_core and loop_filter, with the trim tied
-at code 0, at code 31 and at the searched code, CI run of commit 7d18b85. The filter is preset
+at code 0, at code 31 and at the searched code, CI run of commit 6e6722b. The filter is preset
 to V96, and ref and div come from sources at each code's own balancing phase offset, which two
 short runs find from the net charge and the measured advance gain (the note on the ripple run's
-accuracy). The model agrees with the transistors within 0.15 dB at code 0 and within 0.13 dB on
+accuracy). The model agrees with the transistors within 0.27 dB at code 0 and within 0.16 dB on
 the phasor difference of the two end codes. At the searched code it agrees within 0.19 dB at
-ss_cold and ff_hot, where the model predicts 4.45 and 0.71 uV of ripple at 12 MHz. At tt the
-searched code leaves only 0.24 uV, the model gives 0.146 uV, and the spur agreement (4.30 dB) and
-the residual correction (0.34 dB) miss their project rows. The spur is -88.5 dBc or lower.
+ss_cold and ff_hot, where the model predicts 4.46 and 0.70 uV of ripple at 12 MHz. At tt the
+searched code leaves only 0.19 uV, the model gives 0.034 uV, and the spur agreement (14.99 dB)
+and the residual correction (1.19 dB) miss their project rows. The spur is -88.1 dBc or lower.
 
 ### Phase noise
 
 ![Estimated phase noise](phase_noise.png)
 
-An estimate from .noise, shaped by the loop model, CI run of commit 7d18b85. ngspice has no
+An estimate from .noise of the extracted VCO, shaped by the loop model, CI run of commit 6e6722b. ngspice has no
 periodic noise analysis, so this is not a transient noise result. The ring's part comes from the
 impulse sensitivity function, which charge impulses over the cycle in a transient of the VCO give,
 and from each ring device's noise at 64 points of the cycle. The control part comes from the
 noise of both bias nodes of the VCO and their cross-spectrum, each weighted by its own frequency
 sensitivity. The pump's, the filter's and the reference's noise are not included. The period
-jitter estimated the same way is 11.1 to 12.4 ps rms, highest at tt. At tt the whole
-estimate agrees with a seeded transient-noise run of the VCO alone within 0.1 % (white noise
-only, open loop, the note on the jitter check).
+jitter estimated the same way is 11.4 to 12.7 ps rms, highest at tt. At tt the whole
+estimate lies 2.7 % under a seeded transient-noise run of the extracted VCO alone, within one
+standard error (white noise only, open loop, the note on the jitter check).
 
 ### Layout
 
@@ -279,16 +281,19 @@ Each drawn block is one Magic script from the kit's device generators, with its 
 
 ## Open items
 
-- At tt the model misses two project rows at the searched code: the spur agreement is 4.30 dB
-  (limit 3) and the residual correction 0.34 dB (limit 0.3). Three attempts are recorded in the
+- At tt the model misses two project rows at the searched code: the spur agreement is 14.99 dB
+  (limit 3) and the residual correction 1.19 dB (limit 0.3). Three attempts are recorded in the
   design failures. Every row of the specification is met.
-- The model bench takes 716 to 743 CPU-s a corner against its 400 s share of the CI budget. The
-  whole sign-off is within budget (156 CPU-minutes of benches against 210).
-- The jitter and phase noise are estimates from .noise of the VCO schematic. The pump's, the
+- The model bench takes 615 to 632 CPU-s a corner against its 400 s share of the CI budget. The
+  whole sign-off is within budget (181 CPU-minutes of sitclk benches against 210, with other
+  simulations sharing the machine).
+- The jitter and phase noise are estimates from .noise of the extracted VCO. The pump's, the
   filter's and the reference's noise are not included.
-- The loop's offset is +8.9, -2.9 and +6.7 ps at tt, ss_cold and ff_hot, but +13.3 ps (tight run)
-  on the ss, -40 C die at 1.98 V. The ff, 85 C die at 1.62 V was not run again after the skew was
-  balanced.
-- At ff_hot the transistors' ripple at code 0 lies above the model's at 24 to 60 MHz (2.36 against
-  0.97 uV at 60 MHz). No row judges the harmonics above 12 MHz.
+- The loop's offset is +7.5, -3.9 and +7.6 ps at tt, ss_cold and ff_hot, and +17.5 ± 5.7 ps on the
+  ss, -40 C die at 1.98 V, where the offset's standard error is over the project's 5 ps (the note
+  on the crossed corners).
+- At ff_hot the transistors' ripple at code 0 lies above the model's at 24 to 60 MHz (2.38 against
+  0.94 uV at 60 MHz). No row judges the harmonics above 12 MHz.
+- The comparator's kickback grew with its doubled input pair, to 17.2 fC at ss_cold on the
+  extraction. No row judges it, and the calibration runs show no effect of it.
 - The PFD, divider and filter are schematics with estimated wire loads.

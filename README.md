@@ -234,6 +234,7 @@ From a fresh clone:
 make lock             # builds cal_ctrl and the extracted core, runs the whole loop at tt
 make test             # builds cal_ctrl and runs the tests of the model, the measurement code and scripts
 make extract          # draws cp_core, the comparator and the VCO, extracts each through signoff and merges its fingers
+make layout-png       # the pictures of the three drawn blocks in doc/, from their GDS
 make crossed          # the block benches at the crossed corners (about 7 minutes on 2 cores)
 make -j2 crossed-loop # the whole loop on the ss, -40 C die at 1.98 V and the ff, 85 C die at 1.62 V
 make -j2 tight-loop   # the whole loop at tight options on the ss, -40 C die at 1.62 and 1.98 V

@@ -144,8 +144,8 @@ The figures below are from `signoff sim` of the vco, startup_vco and powerdown b
 the extracted VCO, and with the schematic of `ip/vco.sp`, which has no wire loads and carries
 the dummy loads. The last column is the schematic as it was before (2 fF on each ring node,
 5 fF on clk, no dummy loads, single-finger ring devices). The vco bench's extracted columns
-are from the present layout. The startup_vco and powerdown figures are from the extraction
-before stage 1's contact moved below the NMOS row, and were not rerun.
+are from the present layout. The extracted startup_vco and powerdown figures are from the CI
+run of commit 6e6722b, on the present layout, and the other columns from runs made while drawing.
 
 | Corner | Supply (V) | V96 (V) extracted | schematic | before | Kvco (MHz/V) extracted | schematic | before | fmax (MHz) extracted |
 |---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ the extraction adds. Kvco stays in 150 to 250 MHz/V everywhere, so nothing was r
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup_vco ring at control 0 V (MHz), extracted | 43.6 | 30.9 | 46.4 |
+| startup_vco ring at control 0 V (MHz), extracted | 43.9 | 31.0 | 46.6 |
 | same, schematic / before | 47.8 / 42.4 | 34.0 / 29.1 | 51.9 / 47.4 |
 | powerdown idd_off (uA), extracted | 0.015 | 0.007 | 1.85 |
 | same, schematic / before | 0.015 / 0.013 | 0.007 / 0.001 | 1.85 / 1.70 |

@@ -288,6 +288,20 @@ figures from `signoff sim` at the corner named.
   the model's and not the run's. The residual charge at that code is 0.3 aC against a standard
   error of 0.3 aC, and its correction is large only beside so small a ripple. Both rows stand
   in `signoff/pending`.
+- **Noise runs lost the ring on the extracted VCO.** The jitter estimate found stage 1's devices
+  by their schematic names, and Magic's extraction numbers its devices (X1, X2 and so on) and
+  lists some PMOS drains as sources, so the model bench stopped with "vco lacks ring stage
+  devices". Each stage is now found from its ring node: the input pair has a ring node on its
+  gate and the stage's output on its channel, and the header and footer share the pair's other
+  channel node. The kit's fixed-width resistors of the extraction also put their noise one
+  instance level down (xn0_x54.x0.rbody), and the bias-device deck of the jitter check probed en
+  inside the VCO, where it is a port. Both are read correctly now, and the tests hold a numbered,
+  drain-swapped netlist and a wrapped resistor.
+- **The searched code at tt moved further from the model.** With the VCO drawn, V96 at tt fell
+  from 0.827 to 0.805 V. The model's ripple at code 17 there fell from 0.146 to 0.034 uV and the
+  transistors' from 0.240 to 0.190 uV, so the spur agreement at that code went from 4.30 to
+  14.99 dB and the residual correction from 0.34 to 1.19 dB. Both rows stay open with the three
+  attempts above. No further attempt was made in this step.
 
 ## Whole loop
 

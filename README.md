@@ -52,9 +52,10 @@ model rows come from the loop model, whose parameters the model bench measures a
 the extracted core and VCO and the schematic filter. The logic rows come from RTL simulation and
 the flow rows from cal_ctrl's routed layout. That run's `.ci/run` exited 1 after the last
 configuration, because the CPU-time summary found no CPU figure in the log of the VCO's ring
-bench. The bench prints one since commit 7cab03c. A second `.ci/run`, on a fresh clone of commit
-bee23d9, exited 0 with the same verdicts and `values.csv` identical for all four configurations.
-The CPU times below are from that second run, which had the machine to itself.
+bench. The bench prints one since commit 7cab03c. Two more `.ci/run`s, on fresh clones of commits
+bee23d9 and 2ff4e46 (which change only documents, the pending list, failure notes and that
+bench's print), exited 0 with the same verdicts and `values.csv` identical for all four
+configurations. The CPU times below are from the run of 2ff4e46, which had the machine to itself.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -123,9 +124,9 @@ run at ss_cold gave 1.8 ps, the note on the pll bench's accuracy). Neither is ji
 
 | Corner | Lock (us) | Lock flag (us) | Flag after the 0.05 % point (us) | Ready (us) | Trim, start to end | Offset (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | Lock falls after the last ref edge (periods) | Simulated (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.67 | 6.96 | 1.29 | 10.46 | 16 to 17 | +7.5 | 7.7, 1.4 | 10.0 | 0.0043 | 1.06 | 14.25 | 1384 |
-| ss_cold | 6.92 | 7.80 | 0.88 | 11.30 | 16 to 19 | -3.9 | 13.5, 2.5 | 17.4 | 0.0064 | 1.07 | 15.08 | 1504 |
-| ff_hot | 4.42 | 5.71 | 1.29 | 9.21 | 16 to 16 | +7.6 | 10.3, 2.0 | 13.1 | 0.0050 | 1.04 | 13.00 | 1310 |
+| tt | 5.67 | 6.96 | 1.29 | 10.46 | 16 to 17 | +7.5 | 7.7, 1.4 | 10.0 | 0.0043 | 1.06 | 14.25 | 1496 |
+| ss_cold | 6.92 | 7.80 | 0.88 | 11.30 | 16 to 19 | -3.9 | 13.5, 2.5 | 17.4 | 0.0064 | 1.07 | 15.08 | 1642 |
+| ff_hot | 4.42 | 5.71 | 1.29 | 9.21 | 16 to 16 | +7.6 | 10.3, 2.0 | 13.1 | 0.0050 | 1.04 | 13.00 | 1290 |
 
 Times are from en. The search starts on the same falling edge as the lock flag (0.14 to 0.37 ns
 later, the bridges' delay), and lock stays high from ready to the last reference edge at every
@@ -157,9 +158,9 @@ run's accuracy). What net charge remains is taken out with the filter's impedanc
 
 | Corner | Icp (uA) | Advance gain up, down (uA) | Kvco (MHz/V) | Trim | PM from Icp, from advance gains (deg) | Crossover (kHz) | Spur, model and transistors (dBc) | Ripple at the trim, model and transistors (uV) | Jitter, ring, control (ps) | Code 0, model and transistors (uV) | Code 31, model and transistors (uV) | Residual correction (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50.08 | 53.95, 57.08 | 217.3 | 17 | 56.94, 55.76 | 1110 to 1256 | -130.3, -115.3 | 0.034, 0.190 | 12.69, 7.49, 10.24 | 5.14, 5.16 | 4.22, 4.28 | 1.19 | 670 |
-| ss_cold | 50.16 | 56.17, 54.53 | 211.6 | 18 | 56.24, 54.77 | 1149 to 1275 | -88.1, -88.3 | 4.46, 4.36 | 12.47, 7.27, 10.13 | 12.24, 12.02 | 1.35, 1.24 | 0.12 | 684 |
-| ff_hot | 49.88 | 52.48, 57.22 | 195.7 | 16 | 56.07, 56.06 | 931 to 1056 | -104.9, -105.1 | 0.70, 0.68 | 11.42, 7.00, 9.02 | 2.53, 2.61 | 3.63, 3.65 | 0.13 | 663 |
+| tt | 50.08 | 53.95, 57.08 | 217.3 | 17 | 56.94, 55.76 | 1110 to 1256 | -130.3, -115.3 | 0.034, 0.190 | 12.69, 7.49, 10.24 | 5.14, 5.16 | 4.22, 4.28 | 1.19 | 712 |
+| ss_cold | 50.16 | 56.17, 54.53 | 211.6 | 18 | 56.24, 54.77 | 1149 to 1275 | -88.1, -88.3 | 4.46, 4.36 | 12.47, 7.27, 10.13 | 12.24, 12.02 | 1.35, 1.24 | 0.12 | 685 |
+| ff_hot | 49.88 | 52.48, 57.22 | 195.7 | 16 | 56.07, 56.06 | 931 to 1056 | -104.9, -105.1 | 0.70, 0.68 | 11.42, 7.00, 9.02 | 2.53, 2.61 | 3.63, 3.65 | 0.13 | 680 |
 
 The model's offset for each code lies within 0.06 to 1.3 ps of the one that balances its ripple
 run. At tt the ripple left at the searched code is only 0.19 uV in the transistors, and the model
@@ -177,15 +178,19 @@ short `margin` bench, the half-LSB unit left off so that the search truncates
 (`tests/faults/cal_half_unit_off.patch`) by logic_failures, and a DAC finger wired to the wrong net
 (`tests/faults/dac_lsb_wrong_net.patch`) by LVS in `signoff/cp_core.toml`.
 
-CPU time, as `.ci/run` printed it in the second run: pll 1310 to 1504 s a corner for 13.00 to
-15.08 us simulated; cal 1582 s over its 72 runs; model 663 to 684 s a corner; margin 358 s,
-charge 359 s and drift 28 s together 744 s; cmp_offset 288 s; vco 260 s; flow 161 s; logic 18 s.
-The sitclk benches took 159 CPU-minutes against the plan's 210, the three block configurations
-4 more, and the whole sign-off 31 minutes of wall time on 8 cores. In the first run, with three to
-seven other simulations on the machine, the same benches took 181 CPU-minutes and 36 minutes. The
-model bench is over its own budget of 400 s a corner, because its pair run reads a second pair
-and its ripple runs take about 600 s a corner. The drawn VCO and comparator add about 5 % to a
-pll run (1.4 % more solver iterations, the note on the pll bench's accuracy).
+CPU time, as `.ci/run` printed it in the run of 2ff4e46: pll 1290 to 1642 s a corner for 13.00
+to 15.08 us simulated; cal 1477 s over its 72 runs; model 680 to 712 s a corner; margin 363 s,
+charge 386 s and drift 28 s together 777 s; cmp_offset 296 s; vco 282 s; flow 174 s; logic 14 s.
+The sitclk benches took 163 CPU-minutes against the plan's 210, the three block configurations
+3 more, and the whole sign-off 34 minutes of wall time on 8 cores. signoff's own user time over the
+four configurations, with DRC, LVS, extraction and the faults' reruns, was 181 CPU-minutes, so a
+2-core machine needs about 91 minutes for the sign-off and a few more for the build and tests,
+inside CI's 120. The longest single job is the pll run at ss_cold (27 minutes). The run of bee23d9
+took 159 CPU-minutes of sitclk benches, and the first run, with three to seven other simulations
+on the machine, 181. The model bench is over its own budget of 400 s a corner, because its pair
+run reads a second pair and its ripple runs take about 600 s a corner. The drawn VCO and
+comparator add about 5 % to a pll run (1.4 % more solver iterations, the note on the pll bench's
+accuracy).
 
 ## Stability and start-up
 

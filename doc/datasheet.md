@@ -284,9 +284,9 @@ Each drawn block is one Magic script from the kit's device generators, with its 
 - At tt the model misses two project rows at the searched code: the spur agreement is 14.99 dB
   (limit 3) and the residual correction 1.19 dB (limit 0.3). Three attempts are recorded in the
   design failures. Every row of the specification is met.
-- The model bench takes 663 to 684 CPU-s a corner against its 400 s share of the CI budget. The
-  whole sign-off is within budget (159 CPU-minutes of sitclk benches against 210 in the CI run of
-  commit bee23d9, whose figures equal those of 6e6722b).
+- The model bench takes 680 to 712 CPU-s a corner against its 400 s share of the CI budget. The
+  whole sign-off is within budget (163 CPU-minutes of sitclk benches against 210 in the CI run of
+  commit 2ff4e46, whose figures equal those of 6e6722b).
 - The jitter and phase noise are estimates from .noise of the extracted VCO. The pump's, the
   filter's and the reference's noise are not included.
 - The loop's offset is +7.5, -3.9 and +7.6 ps at tt, ss_cold and ff_hot, and +17.5 ± 5.7 ps on the

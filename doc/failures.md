@@ -199,6 +199,10 @@ figures from `signoff sim` at the corner named.
   stage 1's gate contact. Stage 1's NMOS gate contact now sits below the NMOS row on r5's own
   metal2 track, so r5 runs straight like r4, and xmoff_r5's drain lies under that contact. The
   nodes are 2.69 to 2.93 fF, 8.5 % apart, and the five stage delays at tt agree within 3.4 %.
+- **CI failed on the ring bench's CPU time.** The first CI run with the drawn blocks printed
+  every verdict and then exited 1, because `scripts/cpu_time.py` fails on a command bench whose
+  log holds no CPU figure, and the VCO's ring-capacitance bench printed none. It prints `cpu_s`
+  now, as every command bench does.
 
 ## Start-up
 

@@ -120,7 +120,10 @@ bench run with `signoff/sitclk.toml`, whose comparator is the schematic without 
 
 The wiring on latch_p and latch_n (8.3 fF each, 2.1 fF of it between the two) slows the
 regeneration, so the decision takes about 1.4 times as long as on the schematic. It stays within
-20 ns at ss_cold with 10 ns to spare.
+20 ns at ss_cold with 10 ns to spare. In the waveform of the CI run of 2ff4e46 at ss_cold the
+six decisions cross mid-supply 2.9 to 9.7 ns after their clock edges. The read 40 ns after the
+edge gives the same level when moved 5 ns either way, and so does the held read 1 ns before the
+next edge when moved 5 ns earlier. The last held read falls at 525.4 ns, inside the 530 ns run.
 
 The `cal` bench on the extraction, seeds 1 and 2, with vcal 0.6 and 1.1 V:
 

@@ -307,3 +307,9 @@ the test or run that covers it.
      - The budget from measured rates, 210 CPU-minutes in all. Whole-loop runs of other modes,
        crossed corners and tight tolerances are make targets.
      - as RV6
+   * - RV9
+     - The documents let lock mark a clock within 0.05 %, the trim hold over temperature and
+       supply, en rise with vdd and the ibias pin idle with en low, and gave unconverged offsets.
+     - major
+     - Documents corrected.
+     - README, datasheet

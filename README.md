@@ -4,15 +4,16 @@ sitclk is a 96 MHz clock generator IP for a microcontroller, on SKY130 1.8 V dev
 integer-N charge-pump PLL (N = 8) with a five-stage current-starved ring VCO, locked to a 12 MHz
 crystal reference. Its charge pump trims its own up/down balance at start-up: after lock the loop
 filter is held, both pump sources steer into a small capacitor for a fixed window, a StrongARM
-comparator judges the sign of the result, and a successive-approximation search in `cal_ctrl`
-sets a 5-bit trim DAC on the up source. A lock detector in the PFD raises a lock flag after 32
-quiet reference cycles, which starts the search and tells the microcontroller when the clock may
-be used, and an enable pin powers the whole IP down. The pump core (cp_core), the VCO and the
-comparator are drawn in Magic from the kit's device generators, and their extractions replace
-their schematics in every bench. The PFD, the divider and the loop filter are simulated as
-schematics. A Python loop model takes its parameters from block runs at each corner
-and gives the spur, phase margin and jitter, and cal_ctrl has its own testbench, reset test and
-stock OpenROAD flow.
+comparator judges the sign of the result, and a successive-approximation search in `cal_ctrl` sets
+a 5-bit trim DAC on the up source. A lock detector in the PFD raises a lock flag after 32 quiet
+reference cycles, which starts the search. The output is within 0.05 % of 96 MHz from the 0.05 %
+point until the search starts and again from ready. The release of hold after the search takes it
+out of that band at ss_cold, so a microcontroller that needs the 0.05 % waits for ready. An enable
+pin powers the IP down. The pump core (cp_core), the VCO and the comparator are drawn in Magic from
+the kit's device generators, and their extractions replace their schematics in every bench. The
+PFD, the divider and the loop filter are simulated as schematics. A Python loop model takes its
+parameters from block runs at each corner and gives the spur, phase margin and jitter, and cal_ctrl
+has its own testbench, reset test and stock OpenROAD flow.
 
 ```
  ref ─► and (en) ─┬────────► PFD ── up,dn ──► CP CORE ── vctrl ──┬──► VCO ── clk ──┬─► buf ─► clk_out
@@ -32,9 +33,9 @@ stock OpenROAD flow.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | input | 10 uA sourced into the pin from the supply; the only bias |
 | ref | input | 12 MHz reference |
-| en | input | enable. Low: every current of the IP off, the filter discharged, the logic in reset and ref gated off. Rising en starts a lock from the discharged filter |
+| en | input | enable. Low: every current from vdd off but leakage, the filter discharged, the logic in reset and ref gated off. The ibias pin still sinks its current to vss while en is low, so the bias source must be switched off with en to reach the standby current. Rising en starts a lock from the discharged filter. Hold en low until vdd is within its range, because en is the only reset of the logic. With en tied to vdd the filter can stay held and the loop unlocked |
 | clk_out | output | 96 MHz |
-| lock | output | high after 32 consecutive quiet reference cycles (phase error under about 3 ns); falls on a slipped cycle or when the reference stops, and rises again after 32 quiet cycles |
+| lock | output | high after 32 consecutive quiet reference cycles (phase error under about 3 ns); falls on a slipped cycle or when the reference stops, and rises again after 32 quiet cycles. The output is within 0.05 % from the 0.05 % point until the search starts and again from ready, but the release of hold after the search takes it out of the band at ss_cold. A microcontroller that needs the 0.05 % waits for ready |
 | ready | output | calibration done; stays high until en falls |
 | rail | output | the trim ended at code 0 or 31 |
 
@@ -62,7 +63,7 @@ configurations. The CPU times below are from the run of 2ff4e46, which had the m
 | lock_typical: lock from a discharged filter, tt | at most 10 us | 5.67 us | tt | | met, extracted |
 | lock_us: lock from a discharged filter | at most 10 us | 6.92 us | ss_cold | 4.42 to 6.92 | met, extracted |
 | freq_error_pct: output error over 8 reference cycles after ready | at most 0.05 % | 0.0064 % | ss_cold | 0.0043 to 0.0064 | met, extracted |
-| spo_ps: static phase offset after ready | at most 50 ps | 7.6 ps | ff_hot | 3.9 to 7.6 | met, extracted |
+| spo_ps: static phase offset after ready | at most 50 ps | 7.6 ps at a 150 ps step ceiling, not the converged offset | ff_hot | 3.9 to 7.6 | met, extracted |
 | idd_ma: supply current, bias excluded | at most 0.9 mA | 0.210 mA | tt | | met, extracted |
 | vco_v96: control voltage for 96 MHz | 0.6 to 1.1 V | 0.938 V | ss_cold | 0.780 to 0.938 | met, extracted VCO |
 | buffer_pm: replica buffer phase margin | at least 60 deg | 86.5 deg | ff_hot | 86.5 to 88.5 | met, extracted |
@@ -89,7 +90,7 @@ configurations. The CPU times below are from the run of 2ff4e46, which had the m
 | cmp_offset (project): comparator offset at 0.6, 0.85, 1.1 V, 16 seeds | at most 8 mV | 5.26 mV | ss_cold, seed 1 | 0.74 to 5.26 | met, extracted comparator |
 | comparator_decides, comparator_time (project): ±2 mV at 0.55, 0.85, 1.15 V | right, within 20 ns | right, 9.71 ns | ss_cold | 2.48 to 9.71 ns | met, extracted comparator |
 | filter_r, filter_c1, filter_c2 (project): values as built | within 20 % of 5.3 kOhm, 120 pF, 8 pF | 4.71 kOhm, 134.6 pF, 9.04 pF | ff_hot, ss_cold, ss_cold | | met, schematic |
-| mismatch_drift (project, reported): trimmed mismatch from -40 to 85 C at a fixed code | reported | 0.62 % (1.23 LSB) | ss_cold | 0.31 to 0.62 | extracted |
+| mismatch_drift (project, reported): trimmed mismatch from -40 to 85 C at a fixed code, nominal die (no mismatch samples) | reported | 0.62 % (1.23 LSB) | ss_cold | 0.31 to 0.62 | extracted |
 | startup_icp (project): Icp error 2 us after a 1 us supply ramp | at most 10 % | 1.10 % | ss_cold | 0.48 to 1.10 | met, extracted |
 | startup_ring (project): ring at control 0 V after the same ramp | at least 10 MHz | 31.0 MHz | ss_cold | 31.0 to 46.6 | met, extracted VCO |
 | vco_divides_at_fmax (project) | 1 | 1 | every corner | | met, extracted VCO |
@@ -118,11 +119,14 @@ extraction order, so a seed's sample differs from the one in releases with other
 
 The pll bench at each corner, from the same run. en rises at 0.1 us. The reference stops 40
 reference cycles after ready, and the run ends four periods later. The offset is the mean phase
-error over the 40 cycles after ready, with its rms spread and standard error beside it. The phase
-step is the rms change from one cycle to the next, which is mostly the integrator's error (a tight
-run at ss_cold gave 1.8 ps, the note on the pll bench's accuracy). Neither is jitter.
+error over the 40 cycles after ready, with its rms spread and standard error beside it. It is set
+by the pump's switching charge, which the bench's 150 ps step ceiling does not converge, so the
+offsets below are not the converged offset. The converged offset has not been run on the present
+netlists. The phase step is the rms change from one cycle to the next, which is mostly the
+integrator's error (a tight run at ss_cold gave 1.8 ps, the note on the pll bench's accuracy).
+Neither is jitter.
 
-| Corner | Lock (us) | Lock flag (us) | Flag after the 0.05 % point (us) | Ready (us) | Trim, start to end | Offset (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | Lock falls after the last ref edge (periods) | Simulated (us) | CPU (s) |
+| Corner | Lock (us) | Lock flag (us) | Flag after the 0.05 % point (us) | Ready (us) | Trim, start to end | Offset at a 150 ps step ceiling, not converged (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | Lock falls after the last ref edge (periods) | Simulated (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 5.67 | 6.96 | 1.29 | 10.46 | 16 to 17 | +7.5 | 7.7, 1.4 | 10.0 | 0.0043 | 1.06 | 14.25 | 1496 |
 | ss_cold | 6.92 | 7.80 | 0.88 | 11.30 | 16 to 19 | -3.9 | 13.5, 2.5 | 17.4 | 0.0064 | 1.07 | 15.08 | 1642 |
@@ -130,15 +134,27 @@ run at ss_cold gave 1.8 ps, the note on the pll bench's accuracy). Neither is ji
 
 Times are from en. The search starts on the same falling edge as the lock flag (0.14 to 0.37 ns
 later, the bridges' delay), and lock stays high from ready to the last reference edge at every
-corner. The offset was +15.8 to +17.1 ps before up and dn were balanced and the lock flag came in.
-The note on the loop offset takes it apart with short decks. On the earlier netlists (the VCO and
-the comparator as schematics) the tight runs on the ss, -40 C die (`make -j2 tight-loop`) gave
--7.1 ± 3.8 ps at 1.62 V and +13.3 ± 3.6 ps at 1.98 V, and the frequency error after the 12-cycle
-settle stayed at 0.0024 % in both (the note on the pll bench's accuracy). With the VCO and the
+corner. While hold is high the VCO drifts in phase against ref, and after the release the loop
+pulls that phase back within a few cycles. Over the 8-cycle windows that end between the start of
+the search and ready, the largest error is 0.034 % at tt and 0.028 % at ff_hot but 0.096 % at
+ss_cold, where the windows that end 0.12 to 0.71 us after the release lie out of the band. These
+were read from the raw files of the pll bench rerun at each corner on commit c1fbc80 (`signoff sim
+signoff/sitclk.toml pll --corner CORNER`, CI's options), whose printed figures equal the table's,
+by a short script that is not kept. The bench prints only the windows that start after the release,
+as settling_error_pct (0.014, 0.090 and 0.017 % at tt, ss_cold and ff_hot). On the earlier netlists
+the tight runs on the ss, -40 C die read 0.074 and 0.084 % for those windows at 1.62 and 1.98 V
+(the note on the pll bench's accuracy).
+
+The note on the loop offset takes the offset apart with short decks. On the earlier netlists (the
+VCO and the comparator as schematics) the tight runs on the ss, -40 C die (`make -j2 tight-loop`)
+gave -7.1 ± 3.8 ps at 1.62 V and +13.3 ± 3.6 ps at 1.98 V at a 100 ps step ceiling, which does
+not converge the switching charge either, and the frequency error after the 12-cycle settle
+stayed at 0.0024 % in both (the note on the pll bench's accuracy). With the VCO and the
 comparator drawn, `make -j2 crossed-loop` gives +17.5 ± 5.7 ps on the ss, -40 C die at 1.98 V and
--7.6 ± 2.0 ps on the ff, 85 C die at 1.62 V, every row of the specification met at both. The
-standard error at the first of them is over the 5 ps of the project row spo_stderr, which CI
-judges at the locked corners only (the note on the crossed corners).
+-7.6 ± 2.0 ps on the ff, 85 C die at 1.62 V, both at the 150 ps step ceiling and not converged,
+with every row of the specification met at both. The standard error at the first of them is over
+the 5 ps of the project row spo_stderr, which CI judges at the locked corners only (the note on the
+crossed corners).
 
 The model bench at each corner, from the same run. It measures every parameter itself: Icp, the
 mismatch against vctrl at the code that its own trim search gives (a DC search with the

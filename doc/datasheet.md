@@ -13,8 +13,10 @@ cal_ctrl sets a 5-bit DAC on the up source. This keeps the pump mismatch, and wi
 ripple and the static phase offset, low over the whole control range.
 
 A lock detector in the phase detector raises a lock flag after 32 quiet reference cycles. The flag
-starts the trim search and tells the microcontroller when the clock may be used, and it falls when
-a cycle slips or the reference stops. An enable pin powers the whole IP down.
+starts the trim search, and it falls when a cycle slips or the reference stops. The output is
+within 0.05 % of 96 MHz from the 0.05 % point until the search starts and again from ready. The
+release of hold after the search takes it out of that band at ss_cold, so a microcontroller that
+needs the 0.05 % waits for ready. An enable pin powers the IP down.
 
 The pump core (cp_core, with its DAC and replica buffer), the VCO and the comparator are drawn in
 Magic, and their extractions are simulated in every bench. The PFD, the divider and the loop
@@ -43,11 +45,11 @@ otherwise, every figure below comes from the CI run of commit 6e6722b.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| ibias | input | 10 uA sourced into the pin from the supply, the only bias (the pin sits at one Vgs while en is high) |
+| ibias | input | 10 uA sourced into the pin from the supply, the only bias (the pin sits at one Vgs while en is high, and is shunted to vss while en is low) |
 | ref | input | 12 MHz reference, CMOS levels |
-| en | input | enable, active high; low powers the IP down and holds it in reset |
+| en | input | enable, active high. Low powers the IP down and holds it in reset. The ibias pin still sinks its current to vss while en is low, so the bias source must be switched off with en to reach the standby current. Hold en low until vdd is within its range, because en is the only reset of the logic. With en tied to vdd the filter can stay held and the loop unlocked |
 | clk_out | output | 96 MHz, sky130_fd_sc_hd__buf_4 drive; low while en is low |
-| lock | output | the loop is locked: 32 consecutive quiet reference cycles |
+| lock | output | the loop is locked: 32 consecutive quiet reference cycles. The output is within 0.05 % from the 0.05 % point until the search starts and again from ready, but the release of hold after the search takes it out of the band at ss_cold. A microcontroller that needs the 0.05 % waits for ready |
 | ready | output | calibration finished |
 | rail | output | the trim search ended at code 0 or 31 |
 
@@ -86,7 +88,7 @@ at tt (Further figures).
 | lock from a discharged filter to 96 MHz ±0.05 %, over 8 reference cycles, typical | ≤ 10 | 5.67 | us | tt | loop | met |
 | the same, every corner | ≤ 10 | 6.92 | us | ss_cold | loop | met |
 | output frequency error after calibration, over 8 reference cycles | ≤ 0.05 | 0.0064 | % | ss_cold | loop | met |
-| static phase offset after calibration, magnitude | ≤ 50 | 7.6 | ps | ff_hot | loop | met |
+| static phase offset after calibration, magnitude | ≤ 50 | 7.6 at a 150 ps step ceiling, not the converged offset | ps | ff_hot | loop | met |
 | supply current, locked, bias excluded | ≤ 0.9 | 0.210 | mA | tt | loop | met |
 | control voltage for 96 MHz (V96) | 0.6 to 1.1 | 0.938 | V | ss_cold | extracted VCO | met |
 | replica buffer phase margin as a follower, with its load | ≥ 60 | 86.5 | deg | ff_hot | extracted | met |
@@ -107,7 +109,9 @@ at tt (Further figures).
 The pump mismatch is the worst |Iup - Idn| over six control voltages, in percent of the mean pump
 current, taken over 3 corners, 3 trim voltages and 8 seeds (72 runs). The frequency error and
 most of the offset's spread come from the simulator's timing error, not from jitter (see the note
-on the pll bench's accuracy).
+on the pll bench's accuracy). The offset is set by the pump's switching charge, which the pll
+bench's 150 ps step ceiling does not converge, so the figure is not the converged offset. The
+converged offset has not been run on the present netlists.
 
 ### Further figures
 
@@ -121,7 +125,7 @@ currents come from the run of the drawn core's own configuration.
 | up rise minus dn rise at the pump, coincident ref and div, at 1.62 and 1.98 V | ≤ 5 (magnitude) | -0.48 | ps | tt, 1.62 V | extracted cp_core |
 | pump current error 2 us after a 1 us supply ramp | ≤ 10 | 1.10 | % | ss_cold | extracted cp_core |
 | vcap - dum after each precharge, 8 seeds | ≤ 8 | 1.00 | mV | ss_cold, vcal 0.85 V | extracted |
-| change of the trimmed mismatch from -40 to 85 C at a fixed code | reported | 0.62 (1.23 LSB) | % | ss_cold | extracted cp_core |
+| change of the trimmed mismatch from -40 to 85 C at a fixed code, nominal die (no mismatch samples) | reported | 0.62 (1.23 LSB) | % | ss_cold | extracted cp_core |
 | comparator offset at 0.6, 0.85 and 1.1 V common mode, 16 seeds | ≤ 8 | 5.26 | mV | ss_cold | extracted comparator |
 | comparator decision of ±2 mV at 0.55, 0.85 and 1.15 V common mode | right, ≤ 20 | right, 9.71 | ns | ss_cold | extracted comparator |
 | V96 at vdd 1.62 and 1.98 V | 0.6 to 1.1 | 0.723 | V | ff_hot, 1.62 V | extracted VCO |
@@ -152,11 +156,13 @@ are met (spur agreement 0.19 and 0.15 dB, residual correction 0.12 and 0.13 dB).
 
 ## Start-up sequence
 
-While en is low, every current of the IP is off. The pump's bias is shunted to vss ahead of every
-mirror, the VCO's V-to-I and bleed are opened, ref is gated off, the phase detector, the divider
-and cal_ctrl are held in reset, and both filter capacitors are discharged, so every start is a
-lock from vctrl = 0. cal_ctrl runs on the reference clock and changes its outputs on the falling
-edge, half a cycle away from the phase detector's pulses.
+While en is low, every current from vdd is off but leakage. The pump's bias is shunted to vss ahead
+of every mirror, so the ibias pin still sinks its current to vss, and the bias source must be
+switched off with en to reach the standby current. The VCO's V-to-I and bleed are opened, ref is
+gated off, the phase detector, the divider and cal_ctrl are held in reset, and both filter
+capacitors are discharged, so every start is a lock from vctrl = 0. cal_ctrl runs on the reference
+clock and changes its outputs on the falling edge, half a cycle away from the phase detector's
+pulses.
 
 | Phase | Reference cycles | Outputs |
 |---|---|---|
@@ -173,6 +179,11 @@ which is one period and tau after the last ref edge when the reference stops. It
 32 quiet cycles. ready and the trim stay until en falls. The search starts at lock, or at the
 LOCK_WAIT time-out if lock never comes.
 
+The trim is found once, at the temperature and supply of the search, and is not refreshed as
+they move. On a mismatched die a trim found at 85 C and 1.98 V can fail the 2 % at -40 C and
+1.62 V. The drift figure under Further figures is for the nominal die at the corner's own supply,
+because the drift bench has no mismatch samples. Taking en low and high again trims afresh.
+
 The pll bench at each corner, en rising at 0.1 us (times from en):
 
 | Corner | 0.05 % point (us) | lock and search start (us) | hold released (us) | ready (us) | lock falls after the last ref edge (periods) |
@@ -183,6 +194,14 @@ The pll bench at each corner, en rising at 0.1 us (times from en):
 
 The search takes 30 cycles (2.5 us) and SETTLE 12 (1.0 us), so ready follows lock by 3.5 us at
 every corner.
+
+While hold is high the VCO drifts in phase against ref, and after
+the release the loop pulls that phase back within a few cycles. At ss_cold this takes the 8-cycle
+error out of the band, to 0.096 %, for the windows that end 0.12 to 0.71 us after the release, so
+a microcontroller that needs the 0.05 % waits for ready. At tt and ff_hot the windows that end
+between the start of the search and ready stay within 0.034 and 0.028 %. These figures were read
+from the raw files of the pll bench rerun at each corner on commit c1fbc80 at CI's options, whose
+printed figures equal those above, by a short script that is not kept.
 
 The search rounds to the nearest code because half an LSB of down current is added during the
 window. One LSB is 0.5 % of Icp, and codes 0 to 31 span -8 % to +7.5 %. A raised rail means that
@@ -200,9 +219,10 @@ scripts `doc/plot_*.py`. Each script prints the run files it read.
 pll bench at tt, extracted cp_core, VCO and comparator, CI run of commit 6e6722b (times in the plot from the start of
 the run). en rises at 0.1 us and the control voltage rises from zero. The loop is within 0.05 % of
 96 MHz 5.67 us later, and the lock flag rises 1.29 us after that and starts the trim search
-(shaded). The search leaves the frequency inside the band, and ready rises 10.46 us after en. The
-reference stops 40 cycles after ready, vctrl falls, and lock falls 1.06 periods after the last
-reference edge.
+(shaded). At tt the search leaves the frequency inside the band (0.034 % at worst over the
+8-cycle windows that end between the start of the search and ready, Start-up sequence), and ready
+rises 10.46 us after en. The reference stops 40 cycles after ready, vctrl falls, and lock falls
+1.06 periods after the last reference edge.
 
 ### Pump mismatch
 
@@ -291,7 +311,9 @@ Each drawn block is one Magic script from the kit's device generators, with its 
   filter's and the reference's noise are not included.
 - The loop's offset is +7.5, -3.9 and +7.6 ps at tt, ss_cold and ff_hot, and +17.5 ± 5.7 ps on the
   ss, -40 C die at 1.98 V, where the offset's standard error is over the project's 5 ps (the note
-  on the crossed corners).
+  on the crossed corners). Each comes from a 150 ps step ceiling and is not the converged offset
+  (Performance).
+- The trim is not refreshed as temperature and supply move (Start-up sequence).
 - At ff_hot the transistors' ripple at code 0 lies above the model's at 24 to 60 MHz (2.38 against
   0.94 uV at 60 MHz). No row judges the harmonics above 12 MHz.
 - The comparator's kickback grew with its doubled input pair, to 17.2 fC at ss_cold on the

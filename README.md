@@ -41,22 +41,19 @@ has its own testbench, reset test and stock OpenROAD flow.
 
 ## Results
 
-Figures from the CI run of commit 6e6722b (`.ci/run` on a fresh clone with an empty HOME, which
-runs `signoff run` on every configuration in `signoff/`). `comparator.toml`, `cp_core.toml` and
-`vco.toml` end SIGNOFF PASS. `sitclk.toml` ends SIGNOFF OPEN, with 41 of its 43 rows met and two
-project rows of the model at the searched code at tt missed and listed in `signoff/pending`
-(below). Every row of the specification is met. cp_core, the VCO and the comparator are drawn,
-and every bench simulates their merged extractions (marked extracted). The PFD, divider and
-filter are schematics. signoff labels every sitclk row "on the schematic" because that
-configuration mixes extracted and schematic blocks, so the table says each figure's source. The
-model rows come from the loop model, whose parameters the model bench measures at each corner on
-the extracted core and VCO and the schematic filter. The logic rows come from RTL simulation and
-the flow rows from cal_ctrl's routed layout. That run's `.ci/run` exited 1 after the last
-configuration, because the CPU-time summary found no CPU figure in the log of the VCO's ring
-bench. The bench prints one since commit 7cab03c. Two more `.ci/run`s, on fresh clones of commits
-bee23d9 and 2ff4e46 (which change only documents, the pending list, failure notes and that
-bench's print), exited 0 with the same verdicts and `values.csv` identical for all four
-configurations. The CPU times below are from the run of 2ff4e46, which had the machine to itself.
+Figures and CPU times from the CI run of commit d787f4c (`.ci/run` on a fresh clone with an empty
+HOME, which runs `signoff run` on every configuration in `signoff/`), which exited 0.
+`comparator.toml`, `cp_core.toml` and `vco.toml` end SIGNOFF PASS. `sitclk.toml` ends SIGNOFF OPEN,
+with 41 of its 43 rows met and two project rows of the model at the searched code at tt missed and
+listed in `signoff/pending` (below). Every row of the specification is met. cp_core, the VCO and
+the comparator are drawn, and every bench simulates their merged extractions (marked extracted).
+The PFD, divider and filter are schematics. signoff labels every sitclk row "on the schematic"
+because that configuration mixes extracted and schematic blocks, so the table says each figure's
+source. The model rows come from the loop model, whose parameters the model bench measures at each
+corner on the extracted core and VCO and the schematic filter. The logic rows come from RTL
+simulation and the flow rows from cal_ctrl's routed layout. Every row of that run's `values.csv`
+equals the one of the CI run of commit 6e6722b, the first on these netlists, for all four
+configurations, and the datasheet's plots are drawn from the run of 6e6722b.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -128,9 +125,9 @@ Neither is jitter.
 
 | Corner | Lock (us) | Lock flag (us) | Flag after the 0.05 % point (us) | Ready (us) | Trim, start to end | Offset at a 150 ps step ceiling, not converged (ps) | Spread, standard error (ps) | Phase step (ps) | Error after ready (%) | Lock falls after the last ref edge (periods) | Simulated (us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.67 | 6.96 | 1.29 | 10.46 | 16 to 17 | +7.5 | 7.7, 1.4 | 10.0 | 0.0043 | 1.06 | 14.25 | 1496 |
-| ss_cold | 6.92 | 7.80 | 0.88 | 11.30 | 16 to 19 | -3.9 | 13.5, 2.5 | 17.4 | 0.0064 | 1.07 | 15.08 | 1642 |
-| ff_hot | 4.42 | 5.71 | 1.29 | 9.21 | 16 to 16 | +7.6 | 10.3, 2.0 | 13.1 | 0.0050 | 1.04 | 13.00 | 1290 |
+| tt | 5.67 | 6.96 | 1.29 | 10.46 | 16 to 17 | +7.5 | 7.7, 1.4 | 10.0 | 0.0043 | 1.06 | 14.25 | 884 |
+| ss_cold | 6.92 | 7.80 | 0.88 | 11.30 | 16 to 19 | -3.9 | 13.5, 2.5 | 17.4 | 0.0064 | 1.07 | 15.08 | 944 |
+| ff_hot | 4.42 | 5.71 | 1.29 | 9.21 | 16 to 16 | +7.6 | 10.3, 2.0 | 13.1 | 0.0050 | 1.04 | 13.00 | 757 |
 
 Times are from en. The search starts on the same falling edge as the lock flag (0.14 to 0.37 ns
 later, the bridges' delay), and lock stays high from ready to the last reference edge at every
@@ -138,12 +135,15 @@ corner. While hold is high the VCO drifts in phase against ref, and after the re
 pulls that phase back within a few cycles. Over the 8-cycle windows that end between the start of
 the search and ready, the largest error is 0.034 % at tt and 0.028 % at ff_hot but 0.096 % at
 ss_cold, where the windows that end 0.12 to 0.71 us after the release lie out of the band. These
-were read from the raw files of the pll bench rerun at each corner on commit c1fbc80 (`signoff sim
-signoff/sitclk.toml pll --corner CORNER`, CI's options), whose printed figures equal the table's,
-by a short script that is not kept. The bench prints only the windows that start after the release,
-as settling_error_pct (0.014, 0.090 and 0.017 % at tt, ss_cold and ff_hot). On the earlier netlists
-the tight runs on the ss, -40 C die read 0.074 and 0.084 % for those windows at 1.62 and 1.98 V
-(the note on the pll bench's accuracy).
+were read from the same run's raw files, at CI's options, by a short script that is not kept. The
+bench prints only the windows that start after the release, as settling_error_pct (0.014, 0.090 and
+0.017 % at tt, ss_cold and ff_hot). The figures hold with the window bounds moved by 5 ns and the
+edges read at 0.4 or 0.6 of the supply, because every bound lies about 40 ns from a div edge. Over
+the 32 windows after ready, which are settled, the same reading scatters by 0.0015 to 0.0024 % rms
+(0.006 % at worst), the integrator's error at CI's options. On the earlier netlists the tight runs
+on the ss, -40 C die read 0.074 and 0.084 % for the windows after the release at 1.62 and 1.98 V,
+0.008 and 0.012 % above the same runs at CI's options (the note on the pll bench's accuracy). No
+tight run at tt or ff_hot reads these windows, so their margin under 0.05 % is not proven.
 
 The note on the loop offset takes the offset apart with short decks. On the earlier netlists (the
 VCO and the comparator as schematics) the tight runs on the ss, -40 C die (`make -j2 tight-loop`)
@@ -174,9 +174,9 @@ run's accuracy). What net charge remains is taken out with the filter's impedanc
 
 | Corner | Icp (uA) | Advance gain up, down (uA) | Kvco (MHz/V) | Trim | PM from Icp, from advance gains (deg) | Crossover (kHz) | Spur, model and transistors (dBc) | Ripple at the trim, model and transistors (uV) | Jitter, ring, control (ps) | Code 0, model and transistors (uV) | Code 31, model and transistors (uV) | Residual correction (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50.08 | 53.95, 57.08 | 217.3 | 17 | 56.94, 55.76 | 1110 to 1256 | -130.3, -115.3 | 0.034, 0.190 | 12.69, 7.49, 10.24 | 5.14, 5.16 | 4.22, 4.28 | 1.19 | 712 |
-| ss_cold | 50.16 | 56.17, 54.53 | 211.6 | 18 | 56.24, 54.77 | 1149 to 1275 | -88.1, -88.3 | 4.46, 4.36 | 12.47, 7.27, 10.13 | 12.24, 12.02 | 1.35, 1.24 | 0.12 | 685 |
-| ff_hot | 49.88 | 52.48, 57.22 | 195.7 | 16 | 56.07, 56.06 | 931 to 1056 | -104.9, -105.1 | 0.70, 0.68 | 11.42, 7.00, 9.02 | 2.53, 2.61 | 3.63, 3.65 | 0.13 | 680 |
+| tt | 50.08 | 53.95, 57.08 | 217.3 | 17 | 56.94, 55.76 | 1110 to 1256 | -130.3, -115.3 | 0.034, 0.190 | 12.69, 7.49, 10.24 | 5.14, 5.16 | 4.22, 4.28 | 1.19 | 480 |
+| ss_cold | 50.16 | 56.17, 54.53 | 211.6 | 18 | 56.24, 54.77 | 1149 to 1275 | -88.1, -88.3 | 4.46, 4.36 | 12.47, 7.27, 10.13 | 12.24, 12.02 | 1.35, 1.24 | 0.12 | 413 |
+| ff_hot | 49.88 | 52.48, 57.22 | 195.7 | 16 | 56.07, 56.06 | 931 to 1056 | -104.9, -105.1 | 0.70, 0.68 | 11.42, 7.00, 9.02 | 2.53, 2.61 | 3.63, 3.65 | 0.13 | 470 |
 
 The model's offset for each code lies within 0.06 to 1.3 ps of the one that balances its ripple
 run. At tt the ripple left at the searched code is only 0.19 uV in the transistors, and the model
@@ -194,17 +194,18 @@ short `margin` bench, the half-LSB unit left off so that the search truncates
 (`tests/faults/cal_half_unit_off.patch`) by logic_failures, and a DAC finger wired to the wrong net
 (`tests/faults/dac_lsb_wrong_net.patch`) by LVS in `signoff/cp_core.toml`.
 
-CPU time, as `.ci/run` printed it in the run of 2ff4e46: pll 1290 to 1642 s a corner for 13.00
-to 15.08 us simulated; cal 1477 s over its 72 runs; model 680 to 712 s a corner; margin 363 s,
-charge 386 s and drift 28 s together 777 s; cmp_offset 296 s; vco 282 s; flow 174 s; logic 14 s.
-The sitclk benches took 163 CPU-minutes against the plan's 210, the three block configurations
-3 more, and the whole sign-off 34 minutes of wall time on 8 cores. signoff's own user time over the
-four configurations, with DRC, LVS, extraction and the faults' reruns, was 181 CPU-minutes, so a
-2-core machine needs about 91 minutes for the sign-off and a few more for the build and tests,
-inside CI's 120. The longest single job is the pll run at ss_cold (27 minutes). The run of bee23d9
-took 159 CPU-minutes of sitclk benches, and the first run, with three to seven other simulations
-on the machine, 181. The model bench is over its own budget of 400 s a corner, because its pair
-run reads a second pair and its ripple runs take about 600 s a corner. The drawn VCO and
+CPU time, as `.ci/run` printed it in the run of d787f4c: pll 757 to 944 s a corner for 13.00 to
+15.08 us simulated; cal 962 s over its 72 runs; model 413 to 480 s a corner; margin 226 s, charge
+237 s and drift 18 s together 481 s; cmp_offset 185 s; vco 168 s; flow 105 s; logic 11 s. The
+sitclk benches took 101 CPU-minutes against the plan's 210, the three block configurations 2 more,
+and the whole sign-off 20 minutes of wall time on 8 cores. signoff's own user time over the four
+configurations, with DRC, LVS, extraction and the faults' reruns, was 113 CPU-minutes, so a 2-core
+machine needs about 57 minutes for the sign-off and a few more for the build and tests, inside
+CI's 120. The longest single job is the pll run at ss_cold (16 minutes). This machine's CPU times
+move by a third or more between runs of the same benches: the run of 2ff4e46 took 163
+CPU-minutes of sitclk benches and 181 of signoff user time, about 91 minutes on 2 cores. The model
+bench is over its own budget of 400 s a corner in every run, because its pair run reads a second
+pair and its ripple runs are long. The drawn VCO and
 comparator add about 5 % to a pll run (1.4 % more solver iterations, the note on the pll bench's
 accuracy).
 

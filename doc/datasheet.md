@@ -20,8 +20,9 @@ needs the 0.05 % waits for ready. An enable pin powers the IP down.
 
 The pump core (cp_core, with its DAC and replica buffer), the VCO and the comparator are drawn in
 Magic, and their extractions are simulated in every bench. The PFD, the divider and the loop
-filter are simulated as schematics. Unless a row says
-otherwise, every figure below comes from the CI run of commit 6e6722b.
+filter are simulated as schematics. Unless a row says otherwise, every figure below comes from
+the CI run of commit d787f4c, whose figures equal those of the CI run of 6e6722b, from which the
+plots are drawn.
 
 ## Block diagram
 
@@ -195,13 +196,16 @@ The pll bench at each corner, en rising at 0.1 us (times from en):
 The search takes 30 cycles (2.5 us) and SETTLE 12 (1.0 us), so ready follows lock by 3.5 us at
 every corner.
 
-While hold is high the VCO drifts in phase against ref, and after
-the release the loop pulls that phase back within a few cycles. At ss_cold this takes the 8-cycle
-error out of the band, to 0.096 %, for the windows that end 0.12 to 0.71 us after the release, so
-a microcontroller that needs the 0.05 % waits for ready. At tt and ff_hot the windows that end
-between the start of the search and ready stay within 0.034 and 0.028 %. These figures were read
-from the raw files of the pll bench rerun at each corner on commit c1fbc80 at CI's options, whose
-printed figures equal those above, by a short script that is not kept.
+While hold is high the VCO drifts in phase against ref, and after the release the loop pulls that
+phase back within a few cycles. At ss_cold this takes the 8-cycle error out of the band, to 0.096
+%, for the windows that end 0.12 to 0.71 us after the release, so a microcontroller that needs the
+0.05 % waits for ready. At tt and ff_hot the windows that end between the start of the search and
+ready stay within 0.034 and 0.028 %. These figures were read from the raw files of the CI run of
+commit d787f4c, at CI's options, by a short script that is not kept. They hold with the window
+bounds moved by 5 ns. The same reading scatters by 0.0015 to 0.0024 % rms over the settled windows
+after ready, and tight runs at ss_cold on earlier netlists read the windows after the release 0.008
+to 0.012 % higher than CI's options. No tight run at tt or ff_hot reads these windows, so their
+margin under 0.05 % is not proven.
 
 The search rounds to the nearest code because half an LSB of down current is added during the
 window. One LSB is 0.5 % of Icp, and codes 0 to 31 span -8 % to +7.5 %. A raised rail means that
@@ -219,9 +223,9 @@ scripts `doc/plot_*.py`. Each script prints the run files it read.
 pll bench at tt, extracted cp_core, VCO and comparator, CI run of commit 6e6722b (times in the plot from the start of
 the run). en rises at 0.1 us and the control voltage rises from zero. The loop is within 0.05 % of
 96 MHz 5.67 us later, and the lock flag rises 1.29 us after that and starts the trim search
-(shaded). At tt the search leaves the frequency inside the band (0.034 % at worst over the
-8-cycle windows that end between the start of the search and ready, Start-up sequence), and ready
-rises 10.46 us after en. The reference stops 40 cycles after ready, vctrl falls, and lock falls
+(shaded). At tt the 8-cycle error stays within 0.034 % from the start of the search to ready at
+CI's options, which no tight run has checked (Start-up sequence), and ready rises 10.46 us after
+en. The reference stops 40 cycles after ready, vctrl falls, and lock falls
 1.06 periods after the last reference edge.
 
 ### Pump mismatch
@@ -304,9 +308,9 @@ Each drawn block is one Magic script from the kit's device generators, with its 
 - At tt the model misses two project rows at the searched code: the spur agreement is 14.99 dB
   (limit 3) and the residual correction 1.19 dB (limit 0.3). Three attempts are recorded in the
   design failures. Every row of the specification is met.
-- The model bench takes 680 to 712 CPU-s a corner against its 400 s share of the CI budget. The
-  whole sign-off is within budget (163 CPU-minutes of sitclk benches against 210 in the CI run of
-  commit 2ff4e46, whose figures equal those of 6e6722b).
+- The model bench takes 413 to 480 CPU-s a corner against its 400 s share of the CI budget. The
+  whole sign-off is within budget (101 CPU-minutes of sitclk benches against 210 in the CI run of
+  commit d787f4c).
 - The jitter and phase noise are estimates from .noise of the extracted VCO. The pump's, the
   filter's and the reference's noise are not included.
 - The loop's offset is +7.5, -3.9 and +7.6 ps at tt, ss_cold and ff_hot, and +17.5 ± 5.7 ps on the
